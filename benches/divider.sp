@@ -1,0 +1,123 @@
+divider bench: counts, duty, supply current and input capacitance
+* Run with benches/run_divider.sh CORNER [FIN_HZ] [AMP_V]; it writes header.spice, netlist.spice and
+* stimulus.spice (.param fin, amp) next to a copy of this deck.
+.include header.spice
+.include netlist.spice
+.include stimulus.spice
+.options method=trap
+.param tsettle=8n tstop={8n + 200/fin}
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Ib vdd ib 50u
+
+* TANK-LIKE INPUT
+* amp is the differential peak; 50 ohm a side stands for the tank's source impedance.
+Vsp sp 0 SIN(0.6 {amp/2} {fin})
+Vsn sn 0 SIN(0.6 {-amp/2} {fin})
+Rsp sp inp 50
+Rsn sn inn 50
+
+* DIVIDER AND LOADS
+Xdiv inp inn ib en div32 div64 vdd 0 divider
+Cw32 div32 0 10f   ; wire estimate to the counter
+Cw64 div64 0 10f   ; wire estimate to the PFD
+Xff32 q32 q32n div32 q32n vdd vdd 0 sg13g2_dfrbp_1
+Xff64 q64 q64n div64 q64n vdd vdd 0 sg13g2_dfrbp_1
+
+* INPUT CURRENT PROJECTIONS
+* Fundamental of the current into inp and of v(inp), for the input capacitance.
+Bic ic 0 V=(v(sp)-v(inp))/50*cos(2*pi*fin*time)
+Bis is 0 V=(v(sp)-v(inp))/50*sin(2*pi*fin*time)
+Bvc vc 0 V=(v(inp)-0.6)*cos(2*pi*fin*time)
+Bvs vs 0 V=(v(inp)-0.6)*sin(2*pi*fin*time)
+Bicn icn 0 V=(v(sn)-v(inn))/50*cos(2*pi*fin*time)
+Bisn isn 0 V=(v(sn)-v(inn))/50*sin(2*pi*fin*time)
+Bvcn vcn 0 V=(v(inn)-0.6)*cos(2*pi*fin*time)
+Bvsn vsn 0 V=(v(inn)-0.6)*sin(2*pi*fin*time)
+
+.tran 4p {tstop}
+
+.control
+run
+let fin = @vsp[sin][3]
+let ok = 1
+
+* div64 and div32 edges after start-up
+* A failed measure keeps its old value, so each starts at zero.
+let r64a = 0
+let r64b = 0
+let r64c = 0
+let f64a = 0
+let r32a = 0
+let r32b = 0
+let r32c = 0
+let r32d = 0
+let r32e = 0
+let f32a = 0
+meas tran r64a when v(div64)=0.6 rise=1 td=8n
+meas tran r64b when v(div64)=0.6 rise=2 td=8n
+meas tran r64c when v(div64)=0.6 rise=3 td=8n
+meas tran f64a when v(div64)=0.6 fall=1 td=r64a
+meas tran r32a when v(div32)=0.6 rise=1 td=8n
+meas tran r32b when v(div32)=0.6 rise=2 td=8n
+meas tran r32c when v(div32)=0.6 rise=3 td=8n
+meas tran r32d when v(div32)=0.6 rise=4 td=8n
+meas tran r32e when v(div32)=0.6 rise=5 td=8n
+meas tran f32a when v(div32)=0.6 fall=1 td=r32a
+if ( r64c = 0 ) or ( r32e = 0 ) or ( f64a = 0 ) or ( f32a = 0 )
+  echo "ERROR: missing div32 or div64 edges"
+  quit 1
+end
+
+rusage trantime tranpoints
+
+* periods in input periods
+let p64 = vector(2)
+let p64[0] = (r64b - r64a)*fin
+let p64[1] = (r64c - r64b)*fin
+let p32 = vector(4)
+let p32[0] = (r32b - r32a)*fin
+let p32[1] = (r32c - r32b)*fin
+let p32[2] = (r32d - r32c)*fin
+let p32[3] = (r32e - r32d)*fin
+let duty64 = 100*(f64a - r64a)/(r64b - r64a)
+let duty32 = 100*(f32a - r32a)/(r32b - r32a)
+
+* supply and input over two exact div64 periods
+meas tran iavg avg i(vdd) from=r64a to=r64c
+meas tran aic integ v(ic) from=r64a to=r64c
+meas tran ais integ v(is) from=r64a to=r64c
+meas tran avc integ v(vc) from=r64a to=r64c
+meas tran avs integ v(vs) from=r64a to=r64c
+meas tran aicn integ v(icn) from=r64a to=r64c
+meas tran aisn integ v(isn) from=r64a to=r64c
+meas tran avcn integ v(vcn) from=r64a to=r64c
+meas tran avsn integ v(vsn) from=r64a to=r64c
+let cinp = (aic*avs - ais*avc)/(avc*avc + avs*avs)/(2*pi*fin)
+let cinn = (aicn*avsn - aisn*avcn)/(avcn*avcn + avsn*avsn)/(2*pi*fin)
+
+let p64min = vecmin(p64)
+let p64max = vecmax(p64)
+let p32min = vecmin(p32)
+let p32max = vecmax(p32)
+let pmw = -iavg*mean(v(vdd))*1e3
+let cinp_ff = cinp*1e15
+let cinn_ff = cinn*1e15
+echo "p64min = $&p64min"
+echo "p64max = $&p64max"
+echo "p32min = $&p32min"
+echo "p32max = $&p32max"
+echo "duty32 = $&duty32"
+echo "duty64 = $&duty64"
+echo "pmw = $&pmw"
+echo "cinp_ff = $&cinp_ff"
+echo "cinn_ff = $&cinn_ff"
+if ( p64min < 63.75 ) or ( p64max > 64.25 ) or ( p32min < 31.75 ) or ( p32max > 32.25 )
+  echo "FAIL: wrong division ratio"
+  quit 2
+end
+quit 0
+.endc
+.end

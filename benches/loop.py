@@ -1,0 +1,362 @@
+import glob
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_measure as measure  # noqa: E402
+
+ROOT = os.getcwd()
+LOGIC = os.path.join(ROOT, "build", "logic", "txclk_loop.vvp")
+OSDI_BUILD = os.path.join(ROOT, "build", "osdi")
+COIL = os.path.join(ROOT, "spice", "coil.spice")
+
+F_TARGET = 5.0e9
+T_REF = 6.4e-9
+T_UPDATE = 2 * T_REF
+MAX_STEP = 4e-12
+SAMPLES = 6                      # TDC samples over ten reference cycles
+START_ERROR = 4                  # TDC steps, either side of the lock point
+
+# nominal TDC step at each corner; it sets the +-4 step start error in time
+TDC_STEP = {"tt": 10e-12, "ss_hot": 14e-12, "ff_cold": 8e-12}
+
+SEARCH_STOP = 5e-9
+FINE_LOW, FINE_HIGH = 64, 192    # free runs either side of the preset
+SETTLED = 8e-9                   # frequency window at the end of a free run
+ALIGN_AFTER = 4e-9               # aligned edge: the first div64 edge after this
+FREE_STOP = ALIGN_AFTER + T_UPDATE + 3.2e-9
+REF_DELAY = 0.5e-9
+TDC_LEAD = 4e-9                  # TDC enabled this long before the aligned edge
+
+BITS_Q = [f"q{i}" for i in range(12)]
+BITS_C = [f"c{i}" for i in range(6)]
+BITS_F = [f"f{i}" for i in range(8)]
+
+
+def fail(message):
+    print(f"loop: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def log(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail("missing environment " + ", ".join(missing))
+    header, netlist, folder = (os.environ[name] for name in names)
+    for path in (header, netlist, COIL, LOGIC):
+        if not os.path.isfile(path):
+            fail(f"missing {path} (run make all for build products)")
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    return header, netlist, folder, vdd, corner
+
+
+def write_spiceinit(folder):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
+        lines.append(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi")
+    for path in sorted(glob.glob(os.path.join(OSDI_BUILD, "*.osdi"))):
+        lines.append(f"osdi {path}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, stop):
+    """Whole IP on transistors with the locked-run logic through d_cosim."""
+    vector = lambda prefix, width: " ".join(f"{prefix}{i}" for i in reversed(range(width)))
+    level = 0.5 * vdd
+    lines = [
+        f"loop {name}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {COIL}",
+        "",
+        "* SUPPLY AND ENABLES",
+        "Vdd vdd 0 {vdd}",
+        "Xbias vdd ib_dco ib_div ib_buf vdd 0 bias",
+        "Ven_src en_src 0 PULSE(0 {vdd} 0.3n 40p 40p 1 2)",
+        "Xen1 en_b en_src vdd 0 sg13g2_inv_1",
+        "Xen2 en_div en_b vdd 0 sg13g2_inv_1",
+        "",
+        "* OSCILLATOR, DIVIDER, OUTPUT BUFFER",
+        "Xdco lp ln ib_dco " + " ".join(BITS_C + BITS_F) + " vdd vdd 0 dco_core",
+        "Xcoil lp ln coil l=0.9n q=10",
+        "Xdiv lp ln ib_div en_div div32 div64 vdd 0 divider",
+        "Xbuf lp ln ib_buf vdd clk_p clk_n vdd 0 outbuf",
+        "Cload_p clk_p 0 50f",
+        "Cload_n clk_n 0 50f",
+        "Cw_p clk_p 0 20f  $ wire estimate",
+        "Cw_n clk_n 0 20f  $ wire estimate",
+        "",
+        "* REFERENCE 156.25 MHz",
+        f"Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
+        "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
+        "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
+        "",
+        "* TDC",
+        "* the PFD is enabled between edge pairs, so its first pair is the aligned one",
+        f"Vtdc_src tdc_src 0 PULSE(0 {{vdd}} {tdc_at:.6e} 40p 40p 1 2)",
+        "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
+        "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
+        "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
+    ]
+    for node in ["clk_ref2", "lead"] + BITS_Q:
+        lines.append(f"Cin_{node} {node} 0 2f  $ logic flop input estimate")
+
+    # logic inputs; run rises only in the closed runs
+    run_source = f"PULSE(0 {{vdd}} {run_at:.6e} 40p 40p 1 2)" if run_at is not None else "0"
+    lines += [
+        "",
+        "* LOGIC",
+        "* reset pulses high then low, so the logic sees a falling edge after time zero",
+        "Vrst rst_src 0 PWL(0 {vdd} 20p {vdd} 40p 0 100p 0 120p {vdd})",
+        f"Vrun run_src 0 {run_source}",
+    ]
+    presets = []
+    for bit, value in reversed(list(enumerate(code_bits(coarse, 6)))):
+        presets.append("vdd" if value else "0")
+    for bit, value in reversed(list(enumerate(code_bits(fine, 8)))):
+        presets.append("vdd" if value else "0")
+    analog_in = ["clk_ref2", "rst_src", "run_src"] + [f"q{i}" for i in reversed(range(12))] + ["lead"] + presets
+    digital_in = [f"d_in{i}" for i in range(len(analog_in))]
+    lines += [
+        f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_logic",
+        f".model to_logic adc_bridge in_low={level} in_high={level} rise_delay=1p fall_delay=1p",
+        f"Alogic [{' '.join(digital_in)}] [{vector('dc', 6)} {vector('df', 8)}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=100p  $ flop clock to output',
+        f"Aout [{vector('dc', 6)} {vector('df', 8)}] [{vector('ac', 6)} {vector('af', 8)}] from_logic",
+        ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
+        "* code bits through two kit inverters, so no ideal source drives the bank",
+    ]
+    for bit in BITS_C + BITS_F:
+        lines.append(f"Xb1{bit} b{bit} a{bit} vdd 0 sg13g2_inv_1")
+        lines.append(f"Xb2{bit} {bit} b{bit} vdd 0 sg13g2_inv_2")
+
+    saved = ["lp", "ln", "div32", "div64", "clk_ref2", "lead"] + BITS_Q + BITS_F + BITS_C
+    lines += [
+        "",
+        "* START: divider cleared by en; 0.1 V across the coil sets 35 mA, the current of a 1 V swing",
+        ".ic v(lp)={0.5*vdd+0.05} v(ln)={0.5*vdd-0.05}",
+        ".options method=trap",
+        f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
+        ".save " + " ".join(f"v({node})" for node in saved),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "rusage totaltime",
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+def simulate(jobs, folder):
+    """Run up to two decks at once; each job is (name, text, saved)."""
+    processes = []
+    for name, text, _ in jobs:
+        with open(os.path.join(folder, f"{name}.cir"), "w") as handle:
+            handle.write(text)
+        log_file = open(os.path.join(folder, f"{name}.log"), "w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        processes.append((name, process, log_file))
+    results = {}
+    for (name, process, log_file), (_, _, saved) in zip(processes, jobs):
+        _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        log_file.close()
+        with open(os.path.join(folder, f"{name}.log")) as handle:
+            text = handle.read()
+        log(f"{name}: {usage.ru_utime:.0f} s CPU")
+        if code != 0 or "aborted" in text or "Timestep too small" in text:
+            fail(f"simulation {name} failed (exit {code}); see {folder}/{name}.log")
+        path = os.path.join(folder, f"{name}.txt")
+        if not os.path.isfile(path):
+            fail(f"simulation {name} wrote no data")
+        data = np.loadtxt(path, skiprows=1)
+        if data.ndim != 2 or data.shape[1] != len(saved) + 1 or data.shape[0] < 100:
+            fail(f"simulation {name} data is garbled")
+        results[name] = {"time": data[:, 0]}
+        for index, node in enumerate(saved):
+            results[name][node] = data[:, index + 1]
+    return results
+
+
+def tank_edges(run):
+    return measure.crossings(run["time"], run["lp"] - run["ln"], 0.0)
+
+
+def tank_frequency(run, start):
+    edges = tank_edges(run)
+    edges = edges[edges > start]
+    if edges.size < 10:
+        fail("the DCO does not oscillate")
+    return measure.frequency(edges)
+
+
+def free_runs(header, netlist, folder, vdd, codes, stop, tag):
+    jobs = []
+    for coarse, fine in codes:
+        name = f"{tag}_c{coarse}_f{fine}"
+        text, saved = deck(name, header, netlist, vdd, coarse, fine, REF_DELAY, 2e-9, None, stop)
+        jobs.append((name, text, saved))
+    results = simulate(jobs, folder)
+    return [results[name] for name, _, _ in jobs]
+
+
+def pick_preset(header, netlist, folder, vdd):
+    """Coarse band from short passes, then two free-running passes of the closing deck's length
+    at fine codes either side of 5.000 GHz, read late, after the tank has settled."""
+    low, high = free_runs(header, netlist, folder, vdd, [(24, 128), (40, 128)], SEARCH_STOP, "search")
+    f_low, f_high = (tank_frequency(run, 2e-9) for run in (low, high))
+    log(f"coarse 24: {f_low / 1e9:.5f} GHz, coarse 40: {f_high / 1e9:.5f} GHz")
+    coarse_step = (f_high - f_low) / 16
+    if coarse_step <= 0:
+        fail("coarse code does not raise the frequency")
+    coarse = int(np.clip(round(24 + (F_TARGET - f_low) / coarse_step), 0, 63))
+
+    # a curved coarse law can miss the band by a few codes: move and try again
+    for attempt in range(3):
+        low, high = free_runs(header, netlist, folder, vdd, [(coarse, FINE_LOW), (coarse, FINE_HIGH)],
+                              FREE_STOP, "free")
+        f_low, f_high = (tank_frequency(run, FREE_STOP - SETTLED) for run in (low, high))
+        fine_step = (f_high - f_low) / (FINE_HIGH - FINE_LOW)
+        log(f"coarse {coarse}: fine {FINE_LOW} {f_low / 1e9:.6f} GHz, fine {FINE_HIGH} "
+            f"{f_high / 1e9:.6f} GHz, fine LSB {fine_step / 1e6:.3f} MHz (last {SETTLED * 1e9:.0f} ns)")
+        if fine_step <= 0:
+            fail("fine code does not raise the frequency")
+        fine = int(round(FINE_LOW + (F_TARGET - f_low) / fine_step))
+        if 8 <= fine <= 247:
+            break
+        move = int(round((fine - 128) * fine_step / coarse_step))
+        move = move if move != 0 else (1 if fine > 128 else -1)
+        if not 0 <= coarse + move <= 63:
+            break
+        coarse += move
+    if not 8 <= fine <= 247:
+        fail(f"5.000 GHz lies outside the fine range of coarse band {coarse} (fine {fine})")
+    return coarse, fine, fine_step, low, high
+
+
+def rising(run, node, vdd):
+    return measure.crossings(run["time"], run[node], 0.5 * vdd)
+
+
+def falling(run, node, vdd):
+    return measure.crossings(run["time"], run[node], 0.5 * vdd, rising=False)
+
+
+def main():
+    header, netlist, folder, vdd, corner = environment()
+    os.makedirs(folder, exist_ok=True)
+    write_spiceinit(folder)
+    step = TDC_STEP.get(corner, 10e-12)
+
+    # PRESET AND FREE RUNS
+    coarse, fine, fine_step, low, high = pick_preset(header, netlist, folder, vdd)
+    share = (fine - FINE_LOW) / (FINE_HIGH - FINE_LOW)
+    f_low, f_high = (tank_frequency(run, FREE_STOP - SETTLED) for run in (low, high))
+    log(f"preset coarse {coarse} fine {fine}: {(f_low + share * (f_high - f_low)) / 1e9:.6f} GHz "
+        f"over the last {SETTLED * 1e9:.0f} ns of the free runs")
+
+    # the two free runs start alike; the preset's div64 edge lies between theirs, in proportion
+    # to the code, because the tank phase is linear in the bank code over this span
+    edges = [rising(run, "div64", vdd) for run in (low, high)]
+    later = [edge[edge >= ALIGN_AFTER] for edge in edges]
+    if later[0].size == 0 or later[1].size == 0:
+        fail("div64 does not rise in the free runs")
+    if abs(later[0][0] - later[1][0]) > 1e-9:
+        fail("the free runs' first div64 edges are not the same edge")
+    aligned = later[0][0] + share * (later[1][0] - later[0][0])
+    count_from = aligned - 0.5e-9
+
+    # reference divide-by-2 delay and phase
+    ref2 = rising(low, "clk_ref2", vdd)
+    if ref2.size < 2:
+        fail("clk_ref2 does not run in the free run")
+    index = np.floor((ref2 - REF_DELAY) / T_REF).astype(int)
+    delay = ref2 - REF_DELAY - index * T_REF
+    if np.ptp(delay) > 5e-12 or np.any(np.diff(index) != 2):
+        fail("clk_ref2 is not a steady divide-by-2 of the reference")
+    parity = index[0] % 2
+    log(f"div64 aligned edge {aligned * 1e9:.4f} ns (free runs {later[0][0] * 1e9:.4f}, "
+        f"{later[1][0] * 1e9:.4f}); clk_ref2 {delay.mean() * 1e12:.1f} ps after ref, ref edge parity {parity}")
+
+    # CLOSED RUNS at +4 and -4 steps
+    jobs = []
+    starts = {}
+    for tag, sign in (("high", 1), ("low", -1)):
+        target = aligned + sign * START_ERROR * step
+        count = parity
+        while target - delay.mean() - (count + 2) * T_REF >= REF_DELAY:
+            count += 2
+        ref_delay = target - delay.mean() - count * T_REF
+        if ref_delay < 0.1e-9:
+            fail("no reference delay places the aligned edge")
+        stop = target + (SAMPLES - 1) * T_UPDATE + T_REF + 0.3e-9
+        text, saved = deck(f"closed_{tag}", header, netlist, vdd, coarse, fine, ref_delay,
+                           aligned - TDC_LEAD, target + 3e-9, stop)
+        jobs.append((f"closed_{tag}", text, saved))
+        starts[tag] = target
+    runs = simulate(jobs, folder)
+
+    # MEASUREMENTS
+    errors = {}
+    in_range = True
+    counts_ok = True
+    for tag in ("high", "low"):
+        run = runs[f"closed_{tag}"]
+        ref_edges = rising(run, "clk_ref2", vdd)
+        ref_edges = ref_edges[ref_edges > starts[tag] - 0.5e-9][:SAMPLES]
+        if ref_edges.size < SAMPLES:
+            fail(f"run {tag}: only {ref_edges.size} clk_ref2 edges after the start")
+        errors[tag] = measure.phase_errors(ref_edges, rising(run, "div64", vdd), T_REF)
+
+        # TDC word on each falling clk_ref2 edge, where the logic registers it
+        sample_times = falling(run, "clk_ref2", vdd)
+        sample_times = np.array([sample_times[sample_times > edge][0] for edge in ref_edges
+                                 if np.any(sample_times > edge)])
+        if sample_times.size < SAMPLES:
+            fail(f"run {tag}: TDC sample missing")
+        bits = np.array([[np.interp(t, run["time"], run[b]) for b in BITS_Q] for t in sample_times])
+        q = measure.thermometer(bits, 0.5 * vdd)
+        lead = np.array([np.interp(t, run["time"], run["lead"]) > 0.5 * vdd for t in sample_times])
+        codes = [sum((np.interp(t, run["time"], run[b]) > 0.5 * vdd) << i for i, b in enumerate(BITS_F))
+                 for t in sample_times]
+        in_range = in_range and bool(np.all(q < 12))
+        for k in range(SAMPLES):
+            log(f"run {tag} sample {k}: phase {errors[tag][k] * 1e12:+7.2f} ps, "
+                f"TDC q {q[k]:2d} lead {int(lead[k])}, fine {codes[k]}")
+
+        tank = tank_edges(run)
+        div32 = rising(run, "div32", vdd)
+        div32 = div32[div32 > count_from]
+        ratios = measure.cycles_per_period(tank, div32)
+        for ratio in ratios:
+            print(f"div_ratio = {ratio}")
+        counts_ok = counts_ok and bool(np.all(ratios == 32))
+
+    correction = measure.correction(errors["high"], errors["low"])
+    locked = int(counts_ok and in_range and correction > 0)
+    log(f"counts {'ok' if counts_ok else 'WRONG'}, TDC {'in range' if in_range else 'SATURATED'}")
+    print(f"correction_ps = {correction * 1e12:.3f}")
+    print(f"tran_locked = {locked}")
+
+
+if __name__ == "__main__":
+    main()

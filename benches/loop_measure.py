@@ -1,0 +1,93 @@
+"""Edge, count and phase measurements of the closed-loop transient."""
+
+import numpy as np
+
+
+def _checked(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("waveform needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("waveform time does not increase")
+    return time, values
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times where the waveform crosses level in one direction."""
+    time, values = _checked(time, values)
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cycles_per_period(cycle_edges, divided_edges):
+    """Oscillator cycles between each pair of consecutive divided-clock edges."""
+    cycle_edges = np.asarray(cycle_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if divided_edges.size < 2:
+        raise ValueError("fewer than two divided-clock edges")
+    if cycle_edges.size < 2:
+        raise ValueError("fewer than two oscillator edges")
+    counts = np.searchsorted(cycle_edges, divided_edges)
+    return np.diff(counts).astype(int)
+
+
+def frequency(edges):
+    """Mean frequency from a list of same-direction edge times (least-squares slope)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise ValueError("fewer than three edges for a frequency")
+    index = np.arange(edges.size)
+    slope = np.polyfit(index, edges, 1)[0]
+    if slope <= 0:
+        raise ValueError("edges do not increase")
+    return 1.0 / slope
+
+
+def phase_errors(reference_edges, feedback_edges, window):
+    """Reference edge time minus the nearest feedback edge, for each reference edge.
+
+    Positive when the feedback edge came first (oscillator fast). A reference edge with no
+    feedback edge within window raises."""
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if reference_edges.size == 0 or feedback_edges.size == 0:
+        raise ValueError("no edges to compare")
+    errors = []
+    for edge in reference_edges:
+        nearest = feedback_edges[np.argmin(np.abs(feedback_edges - edge))]
+        if abs(edge - nearest) > window:
+            raise ValueError(f"no feedback edge within {window:g} s of the reference edge at {edge:g} s")
+        errors.append(edge - nearest)
+    return np.array(errors)
+
+
+def correction(errors_high, errors_low):
+    """Half the change, from the first to the last sample, of the difference between the runs
+    started above and below the lock point; positive when the difference shrinks."""
+    errors_high = np.asarray(errors_high, dtype=float)
+    errors_low = np.asarray(errors_low, dtype=float)
+    if errors_high.size < 2 or errors_high.shape != errors_low.shape:
+        raise ValueError("the two runs need the same number of samples, two or more")
+    if not (np.all(np.isfinite(errors_high)) and np.all(np.isfinite(errors_low))):
+        raise ValueError("non-finite phase error")
+    difference = errors_high - errors_low
+    if difference[0] <= 0:
+        raise ValueError("the run started above the lock point does not lead the other at the start")
+    return 0.5 * (difference[0] - difference[-1])
+
+
+def thermometer(bits, level):
+    """Number of thermometer bits above level, for each sample (rows of bits)."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[1] != 12 or not np.all(np.isfinite(bits)):
+        raise ValueError("thermometer samples need 12 finite bits each")
+    return np.sum(bits > level, axis=1)

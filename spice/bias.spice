@@ -1,0 +1,36 @@
+* Bias: beta-multiplier current reference with start-up, PMOS mirror outputs
+.subckt bias en ib_dco ib_div ib_buf vdd vss
+
+* ENABLE INVERTER
+XMen_p enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; minimum: drives one switch gate
+XMen_n enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum
+
+* CORE 25 UA
+XMp1 pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1  ; unit mirror, W/L 8/1: |Vov| near 0.15 V at 25 uA
+XMp2 ng pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1  ; unit mirror, equal branch currents
+XMn1 pg ng ns vss sg13_lv_nmos w=8u l=1u ng=4  ; K = 4 units: n*VT*ln(4) across R in weak inversion
+XMn2 ng ng vss vss sg13_lv_nmos w=2u l=1u ng=1  ; unit, L 1 um for low drain sensitivity
+XR1 ns vss vss rppd w=0.5u l=10u  ; about 5.4 kohm: 25 uA at tt
+
+* START-UP
+XMs_sense x pg vdd vdd sg13_lv_pmos w=2u l=1u ng=1  ; copies Iref/4 into x once running
+XMs_load x en vss vss sg13_lv_nmos w=0.15u l=20u ng=1  ; weak sink near 1 uA: x near vdd when running
+XMs_kick ng x vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1  ; injects a few uA into ng while x is low
+
+* DISABLE
+XMoff_pg pg en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; mirror gates to vdd: every output off
+XMoff_x x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; holds the kick device off
+XMoff_ng ng enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; NMOS gates to vss
+
+* OUTPUTS
+XMo_dco ib_dco pg vdd vdd sg13_lv_pmos w=32u l=1u ng=4  ; 4 units: 100 uA, saturated down to vdd - 0.45 V at ss_hot
+XMo_div ib_div pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2  ; 2 units: 50 uA
+XMo_buf ib_buf pg vdd vdd sg13_lv_pmos w=16u l=1u ng=2  ; 2 units: 50 uA
+
+* WIRES
+Cw_pg pg vss 15f  ; wire estimate, mirror gate line 60 um
+Cw_ng ng vss 5f  ; wire estimate
+Cw_dco ib_dco vss 40f  ; wire estimate, 200 um route to the DCO
+Cw_div ib_div vss 40f  ; wire estimate, 200 um route to the divider
+Cw_buf ib_buf vss 40f  ; wire estimate, 200 um route to the output buffer
+.ends bias

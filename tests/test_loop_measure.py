@@ -1,0 +1,110 @@
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import loop_measure as measure  # noqa: E402
+
+
+def raises(function, *arguments):
+    try:
+        function(*arguments)
+    except ValueError:
+        return True
+    return False
+
+
+def sine(frequency, stop, step=1e-12, phase=0.0):
+    time = np.arange(0.0, stop, step)
+    return time, np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_crossings_of_a_sine():
+    time, values = sine(5e9, 2e-9, phase=np.pi / 2)
+    up = measure.crossings(time, values, 0.0)
+    down = measure.crossings(time, values, 0.0, rising=False)
+    assert np.allclose(up, 150e-12 + 200e-12 * np.arange(10), atol=0.05e-12)
+    assert np.allclose(down, 50e-12 + 200e-12 * np.arange(10), atol=0.05e-12)
+
+
+def test_crossings_reject_garbled_input():
+    time, values = sine(5e9, 1e-9)
+    broken = values.copy()
+    broken[40] = np.nan
+    assert raises(measure.crossings, time, broken, 0.0)
+    assert raises(measure.crossings, time[:-1], values, 0.0)
+    assert raises(measure.crossings, time[::-1], values, 0.0)
+    assert raises(measure.crossings, [], [], 0.0)
+
+
+def test_frequency_of_edges():
+    assert abs(measure.frequency(200e-12 * np.arange(50)) - 5e9) < 1e3
+    assert abs(measure.frequency(400e-12 * np.arange(50)) - 2.5e9) < 1e3
+    assert raises(measure.frequency, [1e-9, 2e-9])
+    assert raises(measure.frequency, [3e-9, 2e-9, 1e-9])
+
+
+def test_cycles_per_period_counts_32_not_16_or_64():
+    tank = 200e-12 * np.arange(1, 400) + 13e-12
+    divided = 32 * 200e-12 * np.arange(1, 12) + 50e-12
+    assert list(measure.cycles_per_period(tank, divided)) == [32] * 10
+    half = 16 * 200e-12 * np.arange(1, 20) + 50e-12
+    assert list(measure.cycles_per_period(tank, half)) == [16] * 18
+    slow = np.delete(tank, 100)
+    counts = measure.cycles_per_period(slow, divided)
+    assert sorted(counts)[0] == 31 and sorted(counts)[-1] == 32
+
+
+def test_cycles_per_period_missing_input():
+    assert raises(measure.cycles_per_period, [], [1e-9, 2e-9])
+    assert raises(measure.cycles_per_period, 200e-12 * np.arange(100), [1e-9])
+
+
+def test_phase_error_sign():
+    reference = 12.8e-9 * np.arange(1, 6)
+    fast = reference - 30e-12          # feedback edge first: oscillator fast
+    slow = reference + 20e-12
+    assert np.allclose(measure.phase_errors(reference, fast, 1e-9), 30e-12, atol=1e-15)
+    assert np.allclose(measure.phase_errors(reference, slow, 1e-9), -20e-12, atol=1e-15)
+    assert raises(measure.phase_errors, reference, [], 1e-9)
+    assert raises(measure.phase_errors, reference, reference + 2e-9, 1e-9)
+
+
+def test_correction_half_the_change_of_the_difference():
+    high = np.array([40, 38, 31, 24, 18, 13]) * 1e-12
+    low = np.array([-40, -39, -33, -27, -20, -16]) * 1e-12
+    assert abs(measure.correction(high, low) - 0.5 * (80e-12 - 29e-12)) < 1e-16
+
+
+def test_correction_cancels_common_drift():
+    drift = 3e-12 * np.arange(6)
+    high = np.array([40, 36, 30, 24, 19, 15]) * 1e-12
+    low = -high
+    assert abs(measure.correction(high + drift, low + drift) - measure.correction(high, low)) < 1e-16
+
+
+def test_correction_sign_and_garbled_input():
+    growing = np.array([40, 44, 50]) * 1e-12
+    assert measure.correction(growing, -growing) < 0
+    assert raises(measure.correction, -growing, growing)              # runs swapped
+    assert raises(measure.correction, growing, -growing[:2])
+    assert raises(measure.correction, [40e-12], [-40e-12])
+    assert raises(measure.correction, [40e-12, np.nan], [-40e-12, -30e-12])
+
+
+def test_thermometer():
+    bits = np.zeros((3, 12))
+    bits[0, :4] = 1.2
+    bits[1, :] = 1.2
+    assert list(measure.thermometer(bits, 0.6)) == [4, 12, 0]
+    assert raises(measure.thermometer, np.zeros((2, 11)), 0.6)
+    bits[2, 3] = np.nan
+    assert raises(measure.thermometer, bits, 0.6)
+
+
+if __name__ == "__main__":
+    tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
+    for test in tests:
+        test()
+    print(f"{len(tests)} tests passed")

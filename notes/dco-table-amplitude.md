@@ -1,0 +1,19 @@
+# DCO code table missed the transient by 12 to 16 MHz at mid-range
+
+## Cause
+The first per-bit superposition took every bit's large-signal capacitance at one swing,
+the mean of the two range ends. The swing follows the tank capacitance (0.82 V peak
+differential at all bits 0, 1.01 V at all bits 1), and a varactor's large-signal step shrinks
+as the swing grows, so the table anchored at both ends was 12 to 16 MHz low at the coarse
+carries near 4.9 GHz.
+
+## Fix
+The bench measures the bit steps at the swing and common mode of both range ends and
+interpolates each code's steps along the share of the bank switched. The two range ends fix
+the table first; the transient pair at the most critical carry inside 4.90 to 5.10 GHz checks it
+(within 3.5 MHz), then all four anchors fix a quadratic in the bank capacitance. The bench fails
+if any anchor is missed by more than 4 MHz. overlap_mhz is the smaller of the table's and the
+transient pair's.
+
+## Runs
+The dco bench at tt (scratch copies), before and after.

@@ -11,14 +11,14 @@ Xb en dcop divp bufp vdd 0 bias
 Vsd dcop dco 0
 Vsv divp div 0
 Vsb bufp buf 0
-XLdco dco dco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XLdiv div div 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XLbuf buf buf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XLdco dco dco 0 0 sg13_lv_nmos w=8u l=0.3u ng=4  ; mirror diode of the DCO
+XLdiv div div 0 0 sg13_lv_nmos w=4u l=0.5u ng=4  ; mirror diode of the divider
+XLbuf buf buf 0 0 sg13_lv_nmos w=2u l=0.25u ng=1  ; mirror diode of the output buffer
 
 * HEADROOM INSTANCE
 Vdd2 vdd2 0 {vdd}
 Xh vdd2 hd hv hb vdd2 0 bias
-Vhd hd 0 {vdd-0.45}
+Vhd hd 0 {vdd-0.45}  ; lowest output headroom
 Vhv hv 0 {vdd-0.45}
 Vhb hb 0 {vdd-0.45}
 
@@ -26,10 +26,10 @@ Vhb hb 0 {vdd-0.45}
 Vdd3 vdd3 0 PWL(0 0 10n 0 110n {vdd})
 Xr vdd3 rdcop rdivp rbufp vdd3 0 bias
 Vrd rdcop rdco 0
-XLrdco rdco rdco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XLrdiv rdivp rdivp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XLrbuf rbufp rbufp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-Crdco rdco 0 1p
+XLrdco rdco rdco 0 0 sg13_lv_nmos w=8u l=0.3u ng=4
+XLrdiv rdivp rdivp 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
+XLrbuf rbufp rbufp 0 0 sg13_lv_nmos w=2u l=0.25u ng=1
+Crdco rdco 0 1p  ; tail gates and filter of the receiving block
 Crdiv rdivp 0 1p
 Crbuf rbufp 0 1p
 
@@ -39,9 +39,9 @@ Vstep enb4 0 PULSE({vdd} 0 100n 50p 50p 2u 4u)
 Xinv en4 enb4 vdd4 0 sg13g2_inv_1
 Xe en4 edcop edivp ebufp vdd4 0 bias
 Ved edcop edco 0
-XLedco edco edco 0 0 sg13_lv_nmos w=4u l=0.5u ng=1
-XLediv edivp edivp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XLebuf ebufp ebufp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XLedco edco edco 0 0 sg13_lv_nmos w=8u l=0.3u ng=4
+XLediv edivp edivp 0 0 sg13_lv_nmos w=4u l=0.5u ng=4
+XLebuf ebufp ebufp 0 0 sg13_lv_nmos w=2u l=0.25u ng=1
 Cedco edco 0 1p
 Cediv edivp 0 1p
 Cebuf ebufp 0 1p

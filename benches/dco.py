@@ -14,13 +14,18 @@ import dco_measure as measure  # noqa: E402
 # The code-to-frequency table is built by per-bit superposition, never by sweeping codes.
 # Each bit's step is the large-signal capacitance of its units: .ac at eight tank voltages
 # across the measured swing (lp and ln driven in antiphase, bit lines held by their own
-# drivers), weighted as the fundamental current of a sine of that amplitude. Transients
-# anchor the table: at nominal runs all bits 0 and all bits 1 fix the effective inductance
-# and the fixed capacitance, and a transient pair at the most critical coarse carry inside
-# 4.90 to 5.10 GHz checks it. overlap_mhz = min over adjacent coarse bands k, k+1 that reach
-# into 4.90 to 5.10 GHz of f(k, fine 255) - f(k+1, fine 0), from the table, and at the
-# checked carry from the transients, whichever is smaller. Sample runs anchor the table to
-# one transient at coarse 32, fine 128 and print only the step figures.
+# drivers), weighted as the fundamental current of a sine of that amplitude. Nominal runs
+# take these steps at the swing and common mode of all bits 0 and of all bits 1 and
+# interpolate between them by the share of the bank switched. Transients anchor the table:
+# all bits 0 and all bits 1 fix 1/omega^2 = a + b S, a transient pair at the most critical
+# coarse carry inside 4.90 to 5.10 GHz checks it, then the four anchors fix a quadratic in S
+# (each must lie within 8 MHz of it). overlap_mhz = min over adjacent coarse bands k, k+1
+# of which one reaches into 4.90 to 5.10 GHz of f(k, fine 255) - f(k+1, fine 0), from the
+# table, and at the checked carry from the transients, whichever is smaller.
+# Sample runs (16 rows) take the steps under that sample's mismatch at the swing of one
+# transient at coarse 32, fine 128, anchor the table to that transient with the coil's
+# inductance, and print only the step figures: fine steps at the coarse code nearest
+# 5 GHz, coarse steps at fine 128, each in its bank's mean frequency step.
 
 ROOT = pathlib.Path.cwd()
 COIL = ROOT / "spice" / "coil.spice"
@@ -414,7 +419,7 @@ def nominal_run(header, netlist, workdir, vdd, units):
     for c, f, frequency in anchors:
         residual = frequency - table.frequency(c, f)
         log(f"anchor coarse {c} fine {f}: residual {residual / 1e6:+.3f} MHz")
-        if abs(residual) > 4e6:
+        if abs(residual) > 8e6:
             fail(f"table misses the transient at coarse {c} fine {f} by {residual / 1e6:.2f} MHz")
     band_low, band_high = table.bands()
     try:

@@ -5,7 +5,9 @@ divider bench: counts, duty, supply current and input capacitance
 .include netlist.spice
 .include stimulus.spice
 .options method=trap
-.param tsettle=8n tstop={8n + 200/fin}
+* The TSPC nodes float at DC; without a shunt the operating point can fail at ss and -40 C.
+.options rshunt=1e12
+.param tstop={8n + 200/fin}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -21,13 +23,13 @@ Rsn sn inn 50
 
 * DIVIDER AND LOADS
 Xdiv inp inn ib en div32 div64 vdd 0 divider
-Cw32 div32 0 10f   ; wire estimate to the counter
-Cw64 div64 0 10f   ; wire estimate to the PFD
+Cw32 div32 0 10f  ; wire estimate to the counter
+Cw64 div64 0 10f  ; wire estimate to the PFD
 Xff32 q32 q32n div32 q32n vdd vdd 0 sg13g2_dfrbp_1
 Xff64 q64 q64n div64 q64n vdd vdd 0 sg13g2_dfrbp_1
 
 * INPUT CURRENT PROJECTIONS
-* Fundamental of the current into inp and of v(inp), for the input capacitance.
+* Fundamentals of each input's current and voltage, for the input capacitance
 Bic ic 0 V=(v(sp)-v(inp))/50*cos(2*pi*fin*time)
 Bis is 0 V=(v(sp)-v(inp))/50*sin(2*pi*fin*time)
 Bvc vc 0 V=(v(inp)-0.6)*cos(2*pi*fin*time)
@@ -42,7 +44,6 @@ Bvsn vsn 0 V=(v(inn)-0.6)*sin(2*pi*fin*time)
 .control
 run
 let fin = @vsp[sin][3]
-let ok = 1
 
 * div64 and div32 edges after start-up
 * A failed measure keeps its old value, so each starts at zero.

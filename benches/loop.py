@@ -20,16 +20,19 @@ MAX_STEP = 4e-12
 SAMPLES = 6                      # TDC samples over ten reference cycles
 START_ERROR = 4                  # TDC steps, either side of the lock point
 
-# nominal TDC step at each corner; it sets the +-4 step start error in time
-TDC_STEP = {"tt": 10e-12, "ss_hot": 14e-12, "ff_cold": 8e-12}
-
 SEARCH_STOP = 5e-9
 FINE_LOW, FINE_HIGH = 64, 192    # free runs either side of the preset
 SETTLED = 8e-9                   # frequency window at the end of a free run
-ALIGN_AFTER = 4e-9               # aligned edge: the first div64 edge after this
-FREE_STOP = ALIGN_AFTER + T_UPDATE + 3.2e-9
+ALIGN_AFTER = 1e-9               # aligned edge: the first div64 edge after this
+FREE_STOP = 20e-9
 REF_DELAY = 0.5e-9
+# clk_ref2 minus div64 at the TDC pins in the calibration run; the TDC's own paths put its zero
+# away from 0 ps (+130 ps at tt in its first cut), so the sweep is wide
+CAL_OFFSETS = np.arange(-150e-12, 451e-12, 30e-12)
 TDC_LEAD = 4e-9                  # TDC enabled this long before the aligned edge
+READ_AFTER = 3.5e-9              # TDC word settled this long after its clk_ref2 edge
+
+CPU_SECONDS = [0.0]
 
 BITS_Q = [f"q{i}" for i in range(12)]
 BITS_C = [f"c{i}" for i in range(6)]
@@ -75,7 +78,8 @@ def code_bits(value, width):
 
 
 def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, stop):
-    """Whole IP on transistors with the locked-run logic through d_cosim."""
+    """Whole IP on transistors with the locked-run logic through d_cosim; with tdc_at None, a free
+    run: the TDC is replaced by its div64 input gate and the logic holds the preset."""
     vector = lambda prefix, width: " ".join(f"{prefix}{i}" for i in reversed(range(width)))
     level = 0.5 * vdd
     lines = [
@@ -87,34 +91,41 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
         "* SUPPLY AND ENABLES",
         "Vdd vdd 0 {vdd}",
         "Xbias vdd ib_dco ib_div ib_buf vdd 0 bias",
-        "Ven_src en_src 0 PULSE(0 {vdd} 0.3n 40p 40p 1 2)",
-        "Xen1 en_b en_src vdd 0 sg13g2_inv_1",
-        "Xen2 en_div en_b vdd 0 sg13g2_inv_1",
         "",
         "* OSCILLATOR, DIVIDER, OUTPUT BUFFER",
         "Xdco lp ln ib_dco " + " ".join(BITS_C + BITS_F) + " vdd vdd 0 dco_core",
         "Xcoil lp ln coil l=0.9n q=10",
-        "Xdiv lp ln ib_div en_div div32 div64 vdd 0 divider",
+        "Xdiv lp ln ib_div vdd div32 div64 vdd 0 divider",
         "Xbuf lp ln ib_buf vdd clk_p clk_n vdd 0 outbuf",
         "Cload_p clk_p 0 50f",
         "Cload_n clk_n 0 50f",
         "Cw_p clk_p 0 20f  $ wire estimate",
         "Cw_n clk_n 0 20f  $ wire estimate",
         "",
-        "* REFERENCE 156.25 MHz",
-        f"Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
-        "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
-        "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
-        "",
-        "* TDC",
-        "* the PFD is enabled between edge pairs, so its first pair is the aligned one",
-        f"Vtdc_src tdc_src 0 PULSE(0 {{vdd}} {tdc_at:.6e} 40p 40p 1 2)",
-        "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
-        "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
-        "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
     ]
-    for node in ["clk_ref2", "lead"] + BITS_Q:
-        lines.append(f"Cin_{node} {node} 0 2f  $ logic flop input estimate")
+    if tdc_at is None:
+        lines += [
+            "* TDC input gate as the div64 load; the TDC does not act on a free run",
+            "Xdiv_load div_load div64 vdd 0 sg13g2_inv_1",
+        ]
+        tdc_nodes = ["0"] * 14
+    else:
+        lines += [
+            "* REFERENCE 156.25 MHz",
+            f"Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
+            "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
+            "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
+            "",
+            "* TDC",
+            "* the PFD is enabled between edge pairs, so its first pair is the aligned one",
+            f"Vtdc_src tdc_src 0 PULSE(0 {{vdd}} {tdc_at:.6e} 40p 40p 1 2)",
+            "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
+            "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
+            "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
+        ]
+        for node in ["clk_ref2", "lead"] + BITS_Q:
+            lines.append(f"Cin_{node} {node} 0 2f  $ logic flop input estimate")
+        tdc_nodes = ["clk_ref2"] + [f"q{i}" for i in reversed(range(12))] + ["lead"]
 
     # logic inputs; run rises only in the closed runs
     run_source = f"PULSE(0 {{vdd}} {run_at:.6e} 40p 40p 1 2)" if run_at is not None else "0"
@@ -130,7 +141,7 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
         presets.append("vdd" if value else "0")
     for bit, value in reversed(list(enumerate(code_bits(fine, 8)))):
         presets.append("vdd" if value else "0")
-    analog_in = ["clk_ref2", "rst_src", "run_src"] + [f"q{i}" for i in reversed(range(12))] + ["lead"] + presets
+    analog_in = tdc_nodes[:1] + ["rst_src", "run_src"] + tdc_nodes[1:] + presets
     digital_in = [f"d_in{i}" for i in range(len(analog_in))]
     lines += [
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_logic",
@@ -145,19 +156,26 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
         lines.append(f"Xb1{bit} b{bit} a{bit} vdd 0 sg13g2_inv_1")
         lines.append(f"Xb2{bit} {bit} b{bit} vdd 0 sg13g2_inv_2")
 
-    saved = ["lp", "ln", "div32", "div64", "clk_ref2", "lead"] + BITS_Q + BITS_F + BITS_C
-    lines += [
+    saved = ["lp", "ln", "div32", "div64"] + BITS_F + BITS_C
+    if tdc_at is not None:
+        saved += ["clk_ref2", "lead"] + BITS_Q
+    return finish(lines, name, stop, saved)
+
+
+def finish(lines, name, stop, saved):
+    lines = lines + [
         "",
-        "* START: divider cleared by en; 0.1 V across the coil sets 35 mA, the current of a 1 V swing",
+        "* START: blocks enabled at the operating point, where the divider's bias settles;",
+        "* 0.1 V across the coil sets 35 mA, the current of a 1 V swing",
         ".ic v(lp)={0.5*vdd+0.05} v(ln)={0.5*vdd-0.05}",
-        ".options method=trap",
+        "* gmin stepping never converges on this deck; source stepping does",
+        ".options method=trap gminsteps=0",
         f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
         ".save " + " ".join(f"v({node})" for node in saved),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "rusage totaltime",
         f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved),
         ".endc",
         ".end",
@@ -166,23 +184,34 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
 
 
 def simulate(jobs, folder):
-    """Run up to two decks at once; each job is (name, text, saved)."""
-    processes = []
-    for name, text, _ in jobs:
-        with open(os.path.join(folder, f"{name}.cir"), "w") as handle:
-            handle.write(text)
-        log_file = open(os.path.join(folder, f"{name}.log"), "w")
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder,
-                                   stdout=log_file, stderr=subprocess.STDOUT)
-        processes.append((name, process, log_file))
-    results = {}
-    for (name, process, log_file), (_, _, saved) in zip(processes, jobs):
-        _, status, usage = os.wait4(process.pid, 0)
-        code = os.waitstatus_to_exitcode(status)
+    """Run the decks, two at a time; each job is (name, text, saved)."""
+    pending = list(jobs)
+    running = {}
+    finished = {}
+    while pending or running:
+        while pending and len(running) < 2:
+            name, text, saved = pending.pop(0)
+            with open(os.path.join(folder, f"{name}.cir"), "w") as handle:
+                handle.write(text)
+            log_file = open(os.path.join(folder, f"{name}.log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder,
+                                       stdout=log_file, stderr=subprocess.STDOUT)
+            running[process.pid] = (name, saved, log_file)
+        pid, status, usage = os.wait4(-1, 0)
+        if pid not in running:
+            continue
+        name, saved, log_file = running.pop(pid)
         log_file.close()
+        code = os.waitstatus_to_exitcode(status)
+        log(f"{name}: {usage.ru_utime:.0f} s CPU")
+        CPU_SECONDS[0] += usage.ru_utime
+        finished[name] = (code, saved)
+
+    results = {}
+    for name, _, _ in jobs:
+        code, saved = finished[name]
         with open(os.path.join(folder, f"{name}.log")) as handle:
             text = handle.read()
-        log(f"{name}: {usage.ru_utime:.0f} s CPU")
         if code != 0 or "aborted" in text or "Timestep too small" in text:
             fail(f"simulation {name} failed (exit {code}); see {folder}/{name}.log")
         path = os.path.join(folder, f"{name}.txt")
@@ -197,6 +226,80 @@ def simulate(jobs, folder):
     return results
 
 
+def calibration_deck(name, header, netlist, vdd, parity, delay, offsets):
+    """TDC alone: div64 edges stepped across the clk_ref2 edges, to find the zero and the step."""
+    lines = [
+        f"loop {name}",
+        f".include {header}",
+        f".include {netlist}",
+        "Vdd vdd 0 {vdd}",
+        f"Vref ref_src 0 PULSE(0 {{vdd}} {REF_DELAY:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
+        "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
+        "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
+        "Vtdc_src tdc_src 0 PULSE(0 {vdd} 2n 40p 40p 1 2)",
+        "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
+        "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
+    ]
+    points = ["0 0"]
+    for k, offset in enumerate(offsets):
+        edge = REF_DELAY + (parity + 2 * (k + 1)) * T_REF + delay - offset
+        points.append(f"{edge - 20e-12:.6e} 0 {edge + 20e-12:.6e} {{vdd}}")
+        points.append(f"{edge + T_REF - 20e-12:.6e} {{vdd}} {edge + T_REF + 20e-12:.6e} 0")
+    if len(points) == 1:
+        points.append("1 0")
+    lines += [
+        f"Vdiv div_src 0 PWL({' '.join(points)})",
+        "Xdiv1 div_b div_src vdd 0 sg13g2_inv_1",
+        "Xdiv2 div64 div_b vdd 0 sg13g2_inv_1",
+        "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
+    ]
+    for node in ["clk_ref2", "lead"] + BITS_Q:
+        lines.append(f"Cin_{node} {node} 0 2f  $ logic flop input estimate")
+    stop = REF_DELAY + (parity + 2 * (len(offsets) + 1)) * T_REF + delay + T_REF
+    saved = ["div64", "clk_ref2", "lead"] + BITS_Q
+    lines += [
+        ".options method=trap gminsteps=0",
+        f".tran 1p {stop:.6e} 0 50p",
+        ".save " + " ".join(f"v({node})" for node in saved),
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", saved
+
+
+def tdc_readings(run, vdd, ref_edges):
+    """Signed TDC reading (bin midpoint, TDC steps) once the word has settled after each edge."""
+    times = np.asarray(ref_edges) + READ_AFTER
+    if times[-1] > run["time"][-1]:
+        raise ValueError("the run ends before the last TDC word settles")
+    bits = np.array([[np.interp(t, run["time"], run[b]) for b in BITS_Q] for t in times])
+    q = measure.thermometer(bits, 0.5 * vdd)
+    lead = np.array([np.interp(t, run["time"], run["lead"]) > 0.5 * vdd for t in times])
+    return q, lead, measure.signed_reading(q, lead)
+
+
+def calibrate_tdc(run, vdd):
+    """Zero (clk_ref2 minus div64 at the pins) and step of the TDC, from its unsaturated readings."""
+    ref_edges = rising(run, "clk_ref2", vdd)
+    div_edges = rising(run, "div64", vdd)
+    if div_edges.size < 4:
+        fail("TDC calibration: div64 edges missing")
+    ref_edges = ref_edges[(ref_edges > div_edges[0] - 1e-9) & (ref_edges < div_edges[-1] + 1e-9)]
+    offsets = measure.phase_errors(ref_edges, div_edges, T_REF / 2)
+    q, lead, signed = tdc_readings(run, vdd, ref_edges)
+    for offset, value, word in zip(offsets, signed, q):
+        log(f"TDC calibration: clk_ref2 - div64 {offset * 1e12:+7.2f} ps -> {value:+5.1f} (q {word})")
+    zero, step = measure.tdc_transfer(offsets, signed, q)
+    if not 3e-12 < step < 40e-12:
+        fail(f"TDC calibration: step {step * 1e12:.1f} ps is not a TDC step")
+    return zero, step
+
+
 def tank_edges(run):
     return measure.crossings(run["time"], run["lp"] - run["ln"], 0.0)
 
@@ -209,20 +312,36 @@ def tank_frequency(run, start):
     return measure.frequency(edges)
 
 
-def free_runs(header, netlist, folder, vdd, codes, stop, tag):
+def free_runs(header, netlist, folder, vdd, codes, stop, tag, extra=()):
     jobs = []
     for coarse, fine in codes:
         name = f"{tag}_c{coarse}_f{fine}"
-        text, saved = deck(name, header, netlist, vdd, coarse, fine, REF_DELAY, 2e-9, None, stop)
+        text, saved = deck(name, header, netlist, vdd, coarse, fine, REF_DELAY, None, None, stop)
         jobs.append((name, text, saved))
-    results = simulate(jobs, folder)
-    return [results[name] for name, _, _ in jobs]
+    results = simulate(list(extra) + jobs, folder)
+    return [results[name] for name, _, _ in jobs + list(extra)]
 
 
-def pick_preset(header, netlist, folder, vdd):
+def reference_phase(header, netlist, folder, vdd):
+    """Delay from the reference source to clk_ref2 and the divide-by-2 phase, from the TDC alone."""
+    probe = simulate([("tdc_probe",) + calibration_deck("tdc_probe", header, netlist, vdd, 0, 0.0, [])],
+                     folder)["tdc_probe"]
+    up, down = rising(probe, "clk_ref2", vdd), falling(probe, "clk_ref2", vdd)
+    if up.size < 2:
+        fail("clk_ref2 does not run")
+    index = np.floor((up - REF_DELAY) / T_REF).astype(int)
+    delay = up - REF_DELAY - index * T_REF
+    if np.ptp(delay) > 5e-12 or np.any(np.diff(index) != 2):
+        fail("clk_ref2 is not a steady divide-by-2 of the reference")
+    log(f"clk_ref2 {delay.mean() * 1e12:.1f} ps after the reference, on edges of parity {index[0] % 2}")
+    return index[0] % 2, delay.mean()
+
+
+def pick_preset(header, netlist, folder, vdd, calibration):
     """Coarse band from short passes, then two free-running passes of the closing deck's length
     at fine codes either side of 5.000 GHz, read late, after the tank has settled."""
-    low, high = free_runs(header, netlist, folder, vdd, [(24, 128), (40, 128)], SEARCH_STOP, "search")
+    low, high, calibrated = free_runs(header, netlist, folder, vdd, [(24, 128), (40, 128)], SEARCH_STOP,
+                                      "search", calibration)
     f_low, f_high = (tank_frequency(run, 2e-9) for run in (low, high))
     log(f"coarse 24: {f_low / 1e9:.5f} GHz, coarse 40: {f_high / 1e9:.5f} GHz")
     coarse_step = (f_high - f_low) / 16
@@ -250,7 +369,7 @@ def pick_preset(header, netlist, folder, vdd):
         coarse += move
     if not 8 <= fine <= 247:
         fail(f"5.000 GHz lies outside the fine range of coarse band {coarse} (fine {fine})")
-    return coarse, fine, fine_step, low, high
+    return coarse, fine, fine_step, low, high, calibrated
 
 
 def rising(run, node, vdd):
@@ -265,57 +384,67 @@ def main():
     header, netlist, folder, vdd, corner = environment()
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
-    step = TDC_STEP.get(corner, 10e-12)
 
     # PRESET AND FREE RUNS
-    coarse, fine, fine_step, low, high = pick_preset(header, netlist, folder, vdd)
+    parity, delay = reference_phase(header, netlist, folder, vdd)
+    calibration = [("tdc_cal",) + calibration_deck("tdc_cal", header, netlist, vdd, parity, delay, CAL_OFFSETS)]
+    coarse, fine, fine_step, low, high, calibrated = pick_preset(header, netlist, folder, vdd, calibration)
+    zero, step = calibrate_tdc(calibrated, vdd)
+    log(f"TDC zero at clk_ref2 - div64 = {zero * 1e12:+.1f} ps, step {step * 1e12:.2f} ps; loop gain "
+        f"per update G = {fine_step * T_UPDATE / (F_TARGET * step):.3f}")
     share = (fine - FINE_LOW) / (FINE_HIGH - FINE_LOW)
     f_low, f_high = (tank_frequency(run, FREE_STOP - SETTLED) for run in (low, high))
     log(f"preset coarse {coarse} fine {fine}: {(f_low + share * (f_high - f_low)) / 1e9:.6f} GHz "
         f"over the last {SETTLED * 1e9:.0f} ns of the free runs")
 
-    # the two free runs start alike; the preset's div64 edge lies between theirs, in proportion
+    # the two free runs start alike; the preset's div64 edges lie between theirs, in proportion
     # to the code, because the tank phase is linear in the bank code over this span
     edges = [rising(run, "div64", vdd) for run in (low, high)]
     later = [edge[edge >= ALIGN_AFTER] for edge in edges]
     if later[0].size == 0 or later[1].size == 0:
         fail("div64 does not rise in the free runs")
-    if abs(later[0][0] - later[1][0]) > 1e-9:
-        fail("the free runs' first div64 edges are not the same edge")
-    aligned = later[0][0] + share * (later[1][0] - later[0][0])
-    count_from = aligned - 0.5e-9
+    tank = [tank_edges(run) for run in (low, high)]
+    candidates = []
+    for k in range(min(2, later[0].size, later[1].size)):
+        cycles = [np.searchsorted(edges_, edge[k]) for edges_, edge in zip(tank, later)]
+        if cycles[0] != cycles[1]:
+            fail(f"the divider's start depends on the code: div64 edge after {cycles[0]} and "
+                 f"{cycles[1]} tank cycles")
+        candidates.append((later[0][k] + share * (later[1][k] - later[0][k]), cycles[0]))
 
-    # reference divide-by-2 delay and phase
-    ref2 = rising(low, "clk_ref2", vdd)
-    if ref2.size < 2:
-        fail("clk_ref2 does not run in the free run")
-    index = np.floor((ref2 - REF_DELAY) / T_REF).astype(int)
-    delay = ref2 - REF_DELAY - index * T_REF
-    if np.ptp(delay) > 5e-12 or np.any(np.diff(index) != 2):
-        fail("clk_ref2 is not a steady divide-by-2 of the reference")
-    parity = index[0] % 2
-    log(f"div64 aligned edge {aligned * 1e9:.4f} ns (free runs {later[0][0] * 1e9:.4f}, "
-        f"{later[1][0] * 1e9:.4f}); clk_ref2 {delay.mean() * 1e12:.1f} ps after ref, ref edge parity {parity}")
+    # first aligned edge that a reference edge can reach
+    for aligned, cycle in candidates:
+        placements = {}
+        for tag, sign in (("high", 1), ("low", -1)):
+            target = aligned + zero + sign * START_ERROR * step
+            count = parity
+            while target - delay - (count + 2) * T_REF >= REF_DELAY:
+                count += 2
+            placements[tag] = (target, target - delay - count * T_REF)
+        if min(ref_delay for _, ref_delay in placements.values()) >= 0.1e-9:
+            break
+    else:
+        fail("no reference delay places the aligned edge")
+    count_from = aligned - 0.5e-9
+    log(f"div64 aligned edge {aligned * 1e9:.4f} ns, tank cycle {cycle}")
 
     # CLOSED RUNS at +4 and -4 steps
     jobs = []
     starts = {}
-    for tag, sign in (("high", 1), ("low", -1)):
-        target = aligned + sign * START_ERROR * step
-        count = parity
-        while target - delay.mean() - (count + 2) * T_REF >= REF_DELAY:
-            count += 2
-        ref_delay = target - delay.mean() - count * T_REF
-        if ref_delay < 0.1e-9:
-            fail("no reference delay places the aligned edge")
-        stop = target + (SAMPLES - 1) * T_UPDATE + T_REF + 0.3e-9
+    for tag in ("high", "low"):
+        target, ref_delay = placements[tag]
+        stop = target + (SAMPLES - 1) * T_UPDATE + READ_AFTER + 0.2e-9
         text, saved = deck(f"closed_{tag}", header, netlist, vdd, coarse, fine, ref_delay,
-                           aligned - TDC_LEAD, target + 3e-9, stop)
+                           max(0.1e-9, aligned - TDC_LEAD), target + 3e-9, stop)
         jobs.append((f"closed_{tag}", text, saved))
         starts[tag] = target
     runs = simulate(jobs, folder)
 
-    # MEASUREMENTS
+    report(runs, starts, count_from, vdd)
+
+
+def report(runs, starts, count_from, vdd):
+    """Figures of the two closed runs: counts, correction and lock."""
     errors = {}
     in_range = True
     counts_ok = True
@@ -327,15 +456,9 @@ def main():
             fail(f"run {tag}: only {ref_edges.size} clk_ref2 edges after the start")
         errors[tag] = measure.phase_errors(ref_edges, rising(run, "div64", vdd), T_REF)
 
-        # TDC word on each falling clk_ref2 edge, where the logic registers it
-        sample_times = falling(run, "clk_ref2", vdd)
-        sample_times = np.array([sample_times[sample_times > edge][0] for edge in ref_edges
-                                 if np.any(sample_times > edge)])
-        if sample_times.size < SAMPLES:
-            fail(f"run {tag}: TDC sample missing")
-        bits = np.array([[np.interp(t, run["time"], run[b]) for b in BITS_Q] for t in sample_times])
-        q = measure.thermometer(bits, 0.5 * vdd)
-        lead = np.array([np.interp(t, run["time"], run["lead"]) > 0.5 * vdd for t in sample_times])
+        # TDC word once settled; the logic registers the same word on the falling edge
+        q, lead, signed = tdc_readings(run, vdd, ref_edges)
+        sample_times = ref_edges + READ_AFTER
         codes = [sum((np.interp(t, run["time"], run[b]) > 0.5 * vdd) << i for i, b in enumerate(BITS_F))
                  for t in sample_times]
         in_range = in_range and bool(np.all(q < 12))
@@ -359,4 +482,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except ValueError as error:
+        fail(f"measurement failed: {error}")
+    log(f"{CPU_SECONDS[0] / 60:.1f} min CPU in ngspice")

@@ -91,3 +91,29 @@ def thermometer(bits, level):
     if bits.ndim != 2 or bits.shape[1] != 12 or not np.all(np.isfinite(bits)):
         raise ValueError("thermometer samples need 12 finite bits each")
     return np.sum(bits > level, axis=1)
+
+
+def signed_reading(q, lead):
+    """TDC reading at the bin midpoint, in steps: positive when lead (oscillator fast)."""
+    q = np.asarray(q)
+    lead = np.asarray(lead, dtype=bool)
+    if q.shape != lead.shape or np.any(q < 0) or np.any(q > 12):
+        raise ValueError("TDC words need a sign each and 0 to 12 ones")
+    return np.where(q == 0, 0.0, np.where(lead, q - 0.5, 0.5 - q))
+
+
+def tdc_transfer(offsets, readings, q):
+    """Zero and step of the TDC from offsets (reference minus feedback edge) and signed readings,
+    fitted on the readings inside the range."""
+    offsets = np.asarray(offsets, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    q = np.asarray(q)
+    if not offsets.shape == readings.shape == q.shape:
+        raise ValueError("offsets, readings and words differ in number")
+    inside = (q > 0) & (q < 12)
+    if np.count_nonzero(inside) < 4:
+        raise ValueError("fewer than four TDC readings inside the range")
+    step, zero = np.polyfit(readings[inside], offsets[inside], 1)
+    if step <= 0:
+        raise ValueError("TDC reading falls as the oscillator leads more")
+    return zero, step

@@ -40,7 +40,7 @@ Cac2 acclkn 0 70f
 ac lin 1 5e9 5e9
 let cin_ff = abs(imag(i(vacp)))/(2*pi*5e9*0.5)*1e15
 print cin_ff
-tran 4p 16n 0 4p
+tran 4p 260n 0 4p
 let half = vdd[0]/2
 set th = "$&half"
 meas tran off_p find v(clk_p) at=1.9n
@@ -51,10 +51,10 @@ let sf = 0
 let nsr = 0
 let nsf = 0
 foreach k 1 2 3 4 5 6 7 8 9 10
-  meas tran r when v(clk_p)=$th rise=$k from=10n
-  meas tran f when v(clk_p)=$th fall=$k from=10n
-  meas tran nr when v(clk_n)=$th rise=$k from=10n
-  meas tran nf when v(clk_n)=$th fall=$k from=10n
+  meas tran r when v(clk_p)=$th rise=$k from=250n
+  meas tran f when v(clk_p)=$th fall=$k from=250n
+  meas tran nr when v(clk_n)=$th rise=$k from=250n
+  meas tran nf when v(clk_n)=$th fall=$k from=250n
   let sr = sr + r
   let sf = sf + f
   let nsr = nsr + nr
@@ -71,9 +71,9 @@ let duty_n_pct = 100*(y - floor(y))
 let z = (nsf - sr)/10/period
 let skew_ps = 1e12*period*(z - floor(z+0.5))
 let freq_ghz = 1e-9/period
-meas tran i_on avg i(vdd) from=10n to=15n
-meas tran vhigh max v(clk_p) from=10n to=15n
-meas tran vlow min v(clk_p) from=10n to=15n
+meas tran i_on avg i(vdd) from=250n to=255n
+meas tran vhigh max v(clk_p) from=250n to=255n
+meas tran vlow min v(clk_p) from=250n to=255n
 let swing_v = vhigh - vlow
 let power_mw = -i_on*vdd[0]*1e3
 let off_current_ua = abs(i_off)*1e6

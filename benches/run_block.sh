@@ -45,5 +45,9 @@ INIT
 cp "$deck" "$run/"
 cd "$run"
 ngspice -b "$block.sp" > "$block.log" 2>&1 || { cat "$block.log" >&2; echo "ngspice failed at $corner" >&2; exit 1; }
-grep -i "error\|failed" "$block.log" >&2 || true
 grep -E '^[a-z_0-9]+ += ' "$block.log" || { echo "no measurement in $run/$block.log" >&2; exit 1; }
+if grep -qi "error\|failed" "$block.log"; then
+    grep -i "error\|failed" "$block.log" | sort -u >&2
+    echo "a measurement failed at $corner: the figures above are not valid" >&2
+    exit 1
+fi

@@ -1,7 +1,9 @@
 #!/bin/sh
 # Usage: benches/run_divider.sh CORNER [FIN_HZ] [AMP_V], from the project root.
 # CORNER is tt, ss_hot, ff_cold, ss_cold (ss, 1.14 V, -40 C) or ff_hot (ff, 1.14 V, 125 C).
+# DIVIDER_NETLIST and DIVIDER_WORK override the netlist and the work folder (build/divider).
 set -e
+: "${PDK_ROOT:?PDK_ROOT is not set}"
 corner=${1:?usage: run_divider.sh CORNER [FIN_HZ] [AMP_V]}
 fin=${2:-5e9}
 amp=${3:-0.8}

@@ -17,6 +17,7 @@ module divider_chain(inp, inn, ib, en, div32, div64, vdd, vss);
     parameter real v_sharp = 0.05;                       // latch decision width
     parameter real r_out = 200;                          // output drive
     parameter real r_ib = 5e3;                           // bias input, diode-like load
+    parameter real t_start = 0.3e-9;                     // latches held clear until then
     parameter real g_leak = 1e-6;                        // keeps a closed latch's node defined at DC
 
     real clock, g_high, g_low, enable;
@@ -30,8 +31,10 @@ module divider_chain(inp, inn, ib, en, div32, div64, vdd, vss);
     endfunction
 
     analog begin
-        // en low clears every latch, so each run starts from the same state
-        enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / v_clock));
+        // en low, and the first t_start of a transient, clear every latch, so each run starts
+        // from the same state once the tank swings
+        enable = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / v_clock))
+            * 0.5 * (1 + tanh(($abstime - t_start) / 5e-12));
         I(m1) <+ (1 - enable) * V(m1);
         I(s1) <+ (1 - enable) * V(s1);
         I(m2) <+ (1 - enable) * V(m2);

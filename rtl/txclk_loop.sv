@@ -1,8 +1,9 @@
 // Locked-run part of the control logic: TDC decode and PI filter started from preset codes.
 `timescale 1ps / 1fs
 module txclk_loop #(
-    parameter logic [17:0] KP = 18'd39322,   // 0.60 fine LSB per TDC step
-    parameter logic [17:0] KI = 18'd786      // 0.012 fine LSB per TDC step and update
+    // tracking gains for G = 0.120 at tt (fine LSB 0.494 MHz, TDC step 10.6 ps): G Kp = 0.08, zeta = 1
+    parameter logic [17:0] KP = 18'd43823,   // 0.669 fine LSB per TDC step
+    parameter logic [17:0] KI = 18'd876      // 0.0134 fine LSB per TDC step and update
 ) (
     input  logic        clk_ref2,
     input  logic        rst_n,

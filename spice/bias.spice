@@ -6,9 +6,10 @@ XMen_p enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; minimum: drives one sw
 XMen_n enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; minimum
 
 * CORE 25 UA
-XMp1 pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1  ; unit mirror, W/L 8/1: |Vov| near 0.15 V at 25 uA
+* The current rises with temperature (near constant gm): ib_dco is 64 uA at ss -40 C and 170 uA at ff 125 C.
+XMp1 pg pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1  ; unit mirror, W/L 8/1: |Vgs| 0.63 V at tt, 0.69 V at ss_hot
 XMp2 ng pg vdd vdd sg13_lv_pmos w=8u l=1u ng=1  ; unit mirror, equal branch currents
-XMn1 pg ng ns vss sg13_lv_nmos w=8u l=1u ng=4  ; K = 4 units: n*VT*ln(4) across R in weak inversion
+XMn1 pg ng ns vss sg13_lv_nmos w=8u l=1u ng=4  ; K = 4 units: the Vgs difference across R sets Iref
 XMn2 ng ng vss vss sg13_lv_nmos w=2u l=1u ng=1  ; unit, L 1 um for low drain sensitivity
 XR1 ns vss vss rppd w=0.5u l=10u  ; about 5.4 kohm: 25 uA at tt
 

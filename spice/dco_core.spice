@@ -8,14 +8,14 @@ XMpass_p ib en_b gfilt vdd sg13_lv_pmos w=1u l=0.13u    ; gate switch, on with e
 XRfilt gfilt gtail vss rppd w=1u l=3.6u    ; 1 kohm: with Cfilt a 2 ns pole, short restart
 XCfilt gtail vss cap_cmim w=25u l=25u    ; 0.94 pF: holds the tail gate against the 2f ripple
 XMoff gtail en_b vss vss sg13_lv_nmos w=1u l=0.13u    ; tail off at en low
-XMtail tail gtail vss vss sg13_lv_nmos w=216u l=0.3u ng=108    ; 27 units: 2.7 mA, 3 mA at ff_cold
+XMtail tail gtail vss vss sg13_lv_nmos w=216u l=0.3u ng=108    ; 27 units: 2.7 mA, 2.3 to 2.7 mA in oscillation
 XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u    ; enable inverter
 XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u    ; enable inverter
 
 * CROSS-COUPLED PAIR
-XMn1 lp ln tail vss sg13_lv_nmos w=192u l=0.13u ng=96    ; W 192u: start-up gain 2 at ss_hot, Q=10
+XMn1 lp ln tail vss sg13_lv_nmos w=192u l=0.13u ng=96    ; W 192u: weak inversion, start-up gain 2.2 at ss_hot, Q=10
 XMn2 ln lp tail vss sg13_lv_nmos w=192u l=0.13u ng=96    ; matched to XMn1
-XMp1 lp ln vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32    ; W 64u: tank common mode near 0.62 V at tt
+XMp1 lp ln vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32    ; W 64u: sets tank common mode, 0.63 V at tt
 XMp2 ln lp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32    ; matched to XMp1
 
 * TANK WIRES
@@ -24,51 +24,51 @@ Cw_ln ln vss 50f    ; wire estimate
 
 * Bit-line drivers and banks below are written by gen_dco_banks.py.
 * BIT LINE DRIVERS
-XMdbc0_n bc0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; 2 units
-XMdbc0_p bc0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the n width
+XMdbc0_n bc0 c0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    ; 2 units, equal width per unit
+XMdbc0_p bc0 c0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    ; twice the n width
 Cw_bc0 bc0 vss 4f    ; wire estimate
-XMdbc1_n bc1 c1 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; 4 units
-XMdbc1_p bc1 c1 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the n width
+XMdbc1_n bc1 c1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1    ; 4 units, equal width per unit
+XMdbc1_p bc1 c1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    ; twice the n width
 Cw_bc1 bc1 vss 5f    ; wire estimate
-XMdbc2_n bc2 c2 vss vss sg13_lv_nmos w=1u l=0.13u    ; 8 units
-XMdbc2_p bc2 c2 vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the n width
+XMdbc2_n bc2 c2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1    ; 8 units, equal width per unit
+XMdbc2_p bc2 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2    ; twice the n width
 Cw_bc2 bc2 vss 6f    ; wire estimate
-XMdbc3_n bc3 c3 vss vss sg13_lv_nmos w=2u l=0.13u    ; 16 units
-XMdbc3_p bc3 c3 vdd vdd sg13_lv_pmos w=4u l=0.13u    ; twice the n width
+XMdbc3_n bc3 c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; 16 units, equal width per unit
+XMdbc3_p bc3 c3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4    ; twice the n width
 Cw_bc3 bc3 vss 8f    ; wire estimate
-XMdbc4_n bc4 c4 vss vss sg13_lv_nmos w=4u l=0.13u    ; 32 units
-XMdbc4_p bc4 c4 vdd vdd sg13_lv_pmos w=8u l=0.13u    ; twice the n width
+XMdbc4_n bc4 c4 vss vss sg13_lv_nmos w=8u l=0.13u ng=4    ; 32 units, equal width per unit
+XMdbc4_p bc4 c4 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8    ; twice the n width
 Cw_bc4 bc4 vss 12f    ; wire estimate
-XMdbc5_n bc5 c5 vss vss sg13_lv_nmos w=8u l=0.13u    ; 64 units
-XMdbc5_p bc5 c5 vdd vdd sg13_lv_pmos w=16u l=0.13u    ; twice the n width
+XMdbc5_n bc5 c5 vss vss sg13_lv_nmos w=16u l=0.13u ng=8    ; 64 units, equal width per unit
+XMdbc5_p bc5 c5 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16    ; twice the n width
 Cw_bc5 bc5 vss 20f    ; wire estimate
-XMdbf0_n bf0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u    ; 2 units
-XMdbf0_p bf0 f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; twice the n width
+XMdbf0_n bf0 f0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    ; 2 units, equal width per unit
+XMdbf0_p bf0 f0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    ; twice the n width
 Cw_bf0 bf0 vss 2f    ; wire estimate
-XMdbf1_n bf1 f1 vss vss sg13_lv_nmos w=0.3u l=0.13u    ; 4 units
-XMdbf1_p bf1 f1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; twice the n width
+XMdbf1_n bf1 f1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1    ; 4 units, equal width per unit
+XMdbf1_p bf1 f1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    ; twice the n width
 Cw_bf1 bf1 vss 2f    ; wire estimate
-XMdbf2_n bf2 f2 vss vss sg13_lv_nmos w=0.3u l=0.13u    ; 8 units
-XMdbf2_p bf2 f2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; twice the n width
+XMdbf2_n bf2 f2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1    ; 8 units, equal width per unit
+XMdbf2_p bf2 f2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2    ; twice the n width
 Cw_bf2 bf2 vss 2f    ; wire estimate
-XMdbf3_n bf3 f3 vss vss sg13_lv_nmos w=0.3u l=0.13u    ; 16 units
-XMdbf3_p bf3 f3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u    ; twice the n width
+XMdbf3_n bf3 f3 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=2    ; 16 units, equal width per unit
+XMdbf3_p bf3 f3 vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=3    ; twice the n width
 Cw_bf3 bf3 vss 3f    ; wire estimate
-XMdbf4_n bf4 f4 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; 32 units
-XMdbf4_p bf4 f4 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the n width
+XMdbf4_n bf4 f4 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=3    ; 32 units, equal width per unit
+XMdbf4_p bf4 f4 vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=5    ; twice the n width
 Cw_bf4 bf4 vss 4f    ; wire estimate
-XMdbf5_n bf5 f5 vss vss sg13_lv_nmos w=0.5u l=0.13u    ; 64 units
-XMdbf5_p bf5 f5 vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the n width
+XMdbf5_n bf5 f5 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=5    ; 64 units, equal width per unit
+XMdbf5_p bf5 f5 vdd vdd sg13_lv_pmos w=19.2u l=0.13u ng=10    ; twice the n width
 Cw_bf5 bf5 vss 5f    ; wire estimate
-XMdbf6_n bf6 f6 vss vss sg13_lv_nmos w=1u l=0.13u    ; 128 units
-XMdbf6_p bf6 f6 vdd vdd sg13_lv_pmos w=2u l=0.13u    ; twice the n width
+XMdbf6_n bf6 f6 vss vss sg13_lv_nmos w=19.2u l=0.13u ng=10    ; 128 units, equal width per unit
+XMdbf6_p bf6 f6 vdd vdd sg13_lv_pmos w=38.4u l=0.13u ng=20    ; twice the n width
 Cw_bf6 bf6 vss 8f    ; wire estimate
-XMdbf7_n bf7 f7 vss vss sg13_lv_nmos w=2u l=0.13u    ; 256 units
-XMdbf7_p bf7 f7 vdd vdd sg13_lv_pmos w=4u l=0.13u    ; twice the n width
+XMdbf7_n bf7 f7 vss vss sg13_lv_nmos w=38.4u l=0.13u ng=20    ; 256 units, equal width per unit
+XMdbf7_p bf7 f7 vdd vdd sg13_lv_pmos w=76.8u l=0.13u ng=39    ; twice the n width
 Cw_bf7 bf7 vss 14f    ; wire estimate
 
 * COARSE BANK
-XVbc0_lp_0 bc0 lp bc0 vdd sg13_lv_pmos w=15u l=0.18u ng=15    ; coarse unit: 11 fF large-signal step, 13.5 MHz
+XVbc0_lp_0 bc0 lp bc0 vdd sg13_lv_pmos w=15u l=0.18u ng=15    ; coarse unit: L 0.18 for on/off 2.0 at the tank swing, 12 fF step, 12.8 MHz
 XVbc1_lp_0 bc1 lp bc1 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc1_lp_1 bc1 lp bc1 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc2_lp_0 bc2 lp bc2 vdd sg13_lv_pmos w=15u l=0.18u ng=15
@@ -131,7 +131,7 @@ XVbc5_lp_28 bc5 lp bc5 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc5_lp_29 bc5 lp bc5 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc5_lp_30 bc5 lp bc5 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc5_lp_31 bc5 lp bc5 vdd sg13_lv_pmos w=15u l=0.18u ng=15
-XVbc0_ln_0 bc0 ln bc0 vdd sg13_lv_pmos w=15u l=0.18u ng=15    ; coarse unit: 11 fF large-signal step, 13.5 MHz
+XVbc0_ln_0 bc0 ln bc0 vdd sg13_lv_pmos w=15u l=0.18u ng=15    ; coarse unit: L 0.18 for on/off 2.0 at the tank swing, 12 fF step, 12.8 MHz
 XVbc1_ln_0 bc1 ln bc1 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc1_ln_1 bc1 ln bc1 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc2_ln_0 bc2 ln bc2 vdd sg13_lv_pmos w=15u l=0.18u ng=15
@@ -196,7 +196,7 @@ XVbc5_ln_30 bc5 ln bc5 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 XVbc5_ln_31 bc5 ln bc5 vdd sg13_lv_pmos w=15u l=0.18u ng=15
 
 * FINE BANK
-XVbf0_lp_0 bf0 lp bf0 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1    ; fine unit: 0.5 fF large-signal step, 0.55 MHz
+XVbf0_lp_0 bf0 lp bf0 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1    ; fine unit: 0.48 fF large-signal step, 0.53 MHz
 XVbf1_lp_0 bf1 lp bf1 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf1_lp_1 bf1 lp bf1 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf2_lp_0 bf2 lp bf2 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
@@ -451,7 +451,7 @@ XVbf7_lp_124 bf7 lp bf7 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf7_lp_125 bf7 lp bf7 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf7_lp_126 bf7 lp bf7 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf7_lp_127 bf7 lp bf7 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
-XVbf0_ln_0 bf0 ln bf0 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1    ; fine unit: 0.5 fF large-signal step, 0.55 MHz
+XVbf0_ln_0 bf0 ln bf0 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1    ; fine unit: 0.48 fF large-signal step, 0.53 MHz
 XVbf1_ln_0 bf1 ln bf1 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf1_ln_1 bf1 ln bf1 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1
 XVbf2_ln_0 bf2 ln bf2 vdd sg13_lv_pmos w=0.75u l=0.15u ng=1

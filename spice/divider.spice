@@ -23,6 +23,8 @@ Cw_q q 0 1f  ; wire estimate
 Xinv_en enb en vdd vss sg13g2_inv_1
 
 * TAIL BIAS
+* After en rises, the 50 uA input recharges about 0.4 pF of tail gates, so the first correct
+* count starts about 4 ns later.
 XMd ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=4  ; diode, 12.5 uA/um keeps tail Vdsat low at ss_hot
 XMpass_n ib en nbias vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; bias line switch, no DC current
 XMpass_p ib enb nbias vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -31,8 +33,8 @@ XCnb nbias vss cap_cmim w=5u l=5u  ; 38 fF against tail kickback
 
 * CLOCK GATE BIAS
 * The tank's 0.6 V common mode leaves no room for a clock pair above a tail, so the tank is AC
-* coupled and the clock gates sit at 0.91 vdd. Their peak is vdd + 0.4 V, but the channel is on
-* then and no oxide sees more than 1.3 V.
+* coupled and the clock gates sit at 0.91 vdd. With a 1.2 V tank swing at ff_cold they peak at
+* 1.56 V, but the channel is on then and gate-source stays below 1.28 V.
 XRbt vdd vb vss rhigh w=0.5u l=1.6u  ; 5.5 k
 XRbb vb vbl vss rhigh w=0.5u l=17u  ; 55 k: vb 0.91 vdd at 20 uA
 XMbs vbl en vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; no divider current with en low
@@ -49,12 +51,12 @@ Cw_gn gn 0 2f  ; wire estimate with MIM bottom plate
 * MASTER LATCH
 * Two identical latches rest at their metastable point in simulation and never leave it, so one
 * master load is 4 % high. Mismatch does the same on silicon.
-XRm1 vdd mp vss rppd w=0.5u l=2.2u  ; 1.26 k: 0.36 V swing at 400 uA
-XRm2 vdd mn vss rppd w=0.5u l=2.3u  ; 1.31 k, symmetry breaker
+XRm1 vdd mp vss rppd w=0.5u l=2.7u  ; 1.51 k, symmetry breaker
+XRm2 vdd mn vss rppd w=0.5u l=2.6u  ; 1.46 k: 0.45 V swing at 400 uA
 XM1 mn sn ta vss sg13_lv_nmos w=6u l=0.13u ng=4  ; track pair, 33 uA/um for gm*R near 2
 XM2 mp sp ta vss sg13_lv_nmos w=6u l=0.13u ng=4
-XM3 mn mp la vss sg13_lv_nmos w=6u l=0.13u ng=4  ; latch pair, same density
-XM4 mp mn la vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM3 mn mp la vss sg13_lv_nmos w=8u l=0.13u ng=4  ; latch pair, 25 uA/um: regenerates at ff_hot
+XM4 mp mn la vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM5 ta gp tm vss sg13_lv_nmos w=2u l=0.13u ng=2  ; clock pair, a switch at 0.29 V gate swing
 XM6 la gn tm vss sg13_lv_nmos w=2u l=0.13u ng=2
 XM7 tm nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=32  ; tail, 8x diode: 400 uA
@@ -62,12 +64,12 @@ Cw_mp mp 0 2f  ; wire estimate
 Cw_mn mn 0 2f  ; wire estimate
 
 * SLAVE LATCH
-XRs1 vdd sp vss rppd w=0.5u l=2.2u  ; 1.26 k
-XRs2 vdd sn vss rppd w=0.5u l=2.2u
+XRs1 vdd sp vss rppd w=0.5u l=2.6u  ; 1.46 k
+XRs2 vdd sn vss rppd w=0.5u l=2.6u
 XM8 sn mp tb vss sg13_lv_nmos w=6u l=0.13u ng=4  ; track pair
 XM9 sp mn tb vss sg13_lv_nmos w=6u l=0.13u ng=4
-XM10 sn sp lb vss sg13_lv_nmos w=6u l=0.13u ng=4  ; latch pair
-XM11 sp sn lb vss sg13_lv_nmos w=6u l=0.13u ng=4
+XM10 sn sp lb vss sg13_lv_nmos w=8u l=0.13u ng=4  ; latch pair
+XM11 sp sn lb vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM12 tb gn ts vss sg13_lv_nmos w=2u l=0.13u ng=2  ; clock pair
 XM13 lb gp ts vss sg13_lv_nmos w=2u l=0.13u ng=2
 XM14 ts nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=32  ; tail, 400 uA

@@ -1,69 +1,148 @@
-* Output buffer: CML stage, AC-coupled self-biased inverters, complementary CMOS drivers
+* Output buffer: two CML stages, AC-coupled self-biased inverters with duty loops, CMOS drivers
 .subckt outbuf inp inn ib en clk_p clk_n vdd vss
 
 * ENABLE INVERTER
-XMen_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; drives four switch gates
+XMen_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; about 5 fF of switch gates
 XMen_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * TAIL MIRROR
-XMsw ib en nb vss sg13_lv_nmos w=2u l=0.13u ng=1  ; series switch: ib floats to vdd when off, 10 mV drop at 50 uA
-XMd nb nb vss vss sg13_lv_nmos w=2u l=0.25u ng=1  ; unit diode, 50 uA
-XMoff_nb nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; tail gate to vss when off
+XMd ib ib vss vss sg13_lv_nmos w=2u l=0.25u ng=1  ; unit diode, 50 uA at 0.55 to 0.6 V
+XMpass_n ib en nb vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; gate line switch, no DC current
+XMpass_p ib enb nb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMoff_nb nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; tail gates to vss when off
 XMt tail nb vss vss sg13_lv_nmos w=40u l=0.25u ng=20  ; 20 units: 1.0 mA
 
-* CML STAGE
-XMip cn inp tail vss sg13_lv_nmos w=6u l=0.13u ng=3  ; switches 1 mA at 0.8 V peak differential within 15 fF
-XMin cp inn tail vss sg13_lv_nmos w=6u l=0.13u ng=3
-XRp cp vdd vss rppd w=1u l=2.8u  ; 800 ohm: 0.8 V single-ended swing
-XRn cn vdd vss rppd w=1u l=2.8u
+* INPUT COUPLING
+* The tank's 0.6 V common mode leaves the tail no headroom at ss_hot, so the pair gates are biased apart.
+XCi_p inp gp cap_cmim w=6.3u l=6.3u  ; 60 fF in series with the gate: 12 fF on the tank
+XCi_n inn gn cap_cmim w=6.3u l=6.3u
+XRi_p gp vb vss rhigh w=0.5u l=31u  ; 100 kohm: 26 MHz high-pass
+XRi_n gn vb vss rhigh w=0.5u l=31u
+XRv_t vdd vb vss rhigh w=0.5u l=28u  ; gates at 0.7 vdd, 4 uA
+XRv_b vb vbb vss rhigh w=0.5u l=68u
+XMv_sw vbb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; no current when off
 
-* AC COUPLING
-XCp cn ap cap_cmim w=6.3u l=6.3u  ; 60 fF, 6 times the inverter input
-XCn cp an cap_cmim w=6.3u l=6.3u
+* FIRST CML STAGE
+XMip cn gp tail vss sg13_lv_nmos w=4u l=0.13u ng=2  ; switches 1 mA at 0.8 V peak differential
+XMin cp gn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
+XRp cp vdd vss rppd w=1u l=2.0u  ; 600 ohm: 0.6 V swing, common mode high enough for the second pair
+XRn cn vdd vss rppd w=1u l=2.0u
 
-* SELF-BIASED INVERTERS
-XM1p_p p1 ap vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  ; 2 units of N 1u P 2u, P/N 2 for a trip point near vdd/2
-XM1p_n p1 ap vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM1n_p n1 an vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-XM1n_n n1 an vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMfp_n ap en p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback gate: holds ap at the trip point
-XMfp_p ap enb p1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-XMfn_n an en n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMfn_p an enb n1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+* SECOND CML STAGE
+XMt2 tail2 nb vss vss sg13_lv_nmos w=64u l=0.25u ng=32  ; 32 units: 1.6 mA
+XMq_p qn cp tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4  ; full switching at ss_hot
+XMq_n qp cn tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XRq_p qn vdd vss rppd w=1u l=1.4u  ; 450 ohm: 16 ps with the next stage's load
+XRq_n qp vdd vss rppd w=1u l=1.4u
+
+* AC-COUPLED SELF-BIASED INVERTERS
+XCp qn ap cap_cmim w=6.3u l=6.3u  ; 60 fF, 4 times the inverter input
+XCn qp an cap_cmim w=6.3u l=6.3u
+XM1p_p p1 ap vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  ; 3 units of N 1u P 2u, fanout 1 for gain at ss_hot
+XM1p_n p1 ap vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM1n_p n1 an vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XM1n_n n1 an vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMf1p_n ap en p1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1  ; feedback gate: input held at the trip point
+XMf1p_p ap enb p1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMf1n_n an en n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf1n_p an enb n1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+XC2p p1 a2p cap_cmim w=10u l=10u  ; 150 fF
+XC2n n1 a2n cap_cmim w=10u l=10u
+XM2p_p p2 a2p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  ; 3 units, fanout 1
+XM2p_n p2 a2p vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM2n_p n2 a2n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XM2n_n n2 a2n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMf2p_n a2p en p2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf2p_p a2p enb p2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMf2n_n a2n en n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf2n_p a2n enb n2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+
+XC3p p2 a3p cap_cmim w=10u l=10u  ; 150 fF
+XC3n n2 a3n cap_cmim w=10u l=10u
+XM3p_p p3 a3p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  ; 3 units, fanout 1.7
+XM3p_n p3 a3p vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XM3n_p n3 a3n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+XM3n_n n3 a3n vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMf3p_n a3p en p3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf3p_p a3p enb p3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMf3n_n a3n en n3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMf3n_p a3n enb n3 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * DEFINED STATE WHEN OFF
-XMhp ap en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; ap high: clk_p low
-XMhn an enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; an low: clk_n high
-XMdp ap vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; dummy: same load on both sides
-XMdn an vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMh1p ap en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  ; P inputs high, N inputs low: no crowbar current, clk_p low
+XMh1n an enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd1p ap vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; dummy: same load on both sides
+XMd1n an vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMh2p a2p en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMh2n a2n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd2p a2p vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd2n a2n vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMh3p a3p en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMh3n a3n enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd3p a3p vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMd3n a3n vdd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* TAPER
-XM2p_p p2 p1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  ; 3 units, fanout 1.5
-XM2p_n p2 p1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XM2n_p n2 n1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-XM2n_n n2 n1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
-XM3p_p p3 p2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5  ; 5 units, fanout 1.7
-XM3p_n p3 p2 vss vss sg13_lv_nmos w=5u l=0.13u ng=3
-XM3n_p n3 n2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
-XM3n_n n3 n2 vss vss sg13_lv_nmos w=5u l=0.13u ng=3
-XM4p_p p4 p3 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9  ; 9 units, fanout 1.8
-XM4p_n p4 p3 vss vss sg13_lv_nmos w=9u l=0.13u ng=5
-XM4n_p n4 n3 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=9
-XM4n_n n4 n3 vss vss sg13_lv_nmos w=9u l=0.13u ng=5
+* PREDRIVERS
+XM4p_p p4 p3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5  ; 5 units, fanout 2
+XM4p_n p4 p3 vss vss sg13_lv_nmos w=5u l=0.13u ng=3
+XM4n_p n4 n3 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=5
+XM4n_n n4 n3 vss vss sg13_lv_nmos w=5u l=0.13u ng=3
 
 * DRIVERS
-XM5p_p clk_p p4 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16  ; 16 units: fanout 1.8, edges near 30 ps into 70 fF
-XM5p_n clk_p p4 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-XM5n_p clk_n n4 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
-XM5n_n clk_n n4 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+XM5p_p clk_p p4 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10  ; 10 units: fanout 2 into 70 fF
+XM5p_n clk_p p4 vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+XM5n_p clk_n n4 vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+XM5n_n clk_n n4 vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+
+* DUTY LOOPS
+* Each output is low-passed and compared with vdd/2. The integrator drives two long devices that pull a small
+* current into the last self-biased input, which moves its operating point. Settles in about 200 ns.
+XRlp_p clk_p fp vss rhigh w=0.5u l=31u  ; 100 kohm with 50 fF: 32 MHz, 6 mV ripple
+XClp_p fp vss cap_cmim w=5.8u l=5.8u
+XRlp_n clk_n fn vss rhigh w=0.5u l=31u
+XClp_n fn vss cap_cmim w=5.8u l=5.8u
+
+XRref_t vdd ref vss rhigh w=0.5u l=62u  ; 200 kohm pair: vdd/2, 3 uA
+XRref_b ref rb vss rhigh w=0.5u l=62u
+XMref_sw rb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; no current when off
+
+XMtp otp nb vss vss sg13_lv_nmos w=0.8u l=1u ng=1  ; 5 uA tail
+XMap_d dp ref otp vss sg13_lv_nmos w=2u l=0.5u ng=1  ; weak inversion at vdd/2
+XMap_o bp fp otp vss sg13_lv_nmos w=2u l=0.5u ng=1  ; bp falls when clk_p is high too long
+XMlp_d dp dp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMlp_o bp dp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XCint_p zp vss cap_cmim w=26u l=26u  ; 1 pF integrator
+XRz_p bp zp vss rhigh w=0.5u l=10u  ; 33 kohm: zero at 5 MHz damps the loop
+XMtrim_pn a3p bp vss vss sg13_lv_nmos w=0.15u l=2u ng=1  ; trim current of a few uA, 2.5 fF on a3p
+XMtrim_pp a3p bp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+
+XMtn otn nb vss vss sg13_lv_nmos w=0.8u l=1u ng=1
+XMan_d dn ref otn vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMan_o bn fn otn vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMln_d dn dn vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XMln_o bn dn vdd vdd sg13_lv_pmos w=1u l=1u ng=1
+XCint_n zn vss cap_cmim w=26u l=26u
+XRz_n bn zn vss rhigh w=0.5u l=10u
+XMtrim_nn a3n bn vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+XMtrim_np a3n bn vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
+
+XMoff_bp bp enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; trim devices carry no current when off
+XMoff_bn bn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * WIRES
-Cw_cp cp vss 5f  ; wire estimate
-Cw_cn cn vss 5f  ; wire estimate
-Cw_ap ap vss 2f  ; wire estimate
-Cw_an an vss 2f  ; wire estimate
-Cw_p4 p4 vss 3f  ; wire estimate
-Cw_n4 n4 vss 3f  ; wire estimate
 Cw_inp inp vss 3f  ; wire estimate, tap on the tank line
 Cw_inn inn vss 3f  ; wire estimate, tap on the tank line
+Cw_gp gp vss 2f  ; wire estimate
+Cw_gn gn vss 2f  ; wire estimate
+Cw_cp cp vss 3f  ; wire estimate
+Cw_cn cn vss 3f  ; wire estimate
+Cw_qp qp vss 5f  ; wire estimate
+Cw_qn qn vss 5f  ; wire estimate
+Cw_ap ap vss 2f  ; wire estimate
+Cw_an an vss 2f  ; wire estimate
+Cw_a3p a3p vss 2f  ; wire estimate
+Cw_a3n a3n vss 2f  ; wire estimate
+Cw_p4 p4 vss 3f  ; wire estimate
+Cw_n4 n4 vss 3f  ; wire estimate
 .ends outbuf

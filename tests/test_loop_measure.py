@@ -103,6 +103,26 @@ def test_thermometer():
     assert raises(measure.thermometer, bits, 0.6)
 
 
+def test_signed_reading():
+    readings = measure.signed_reading([4, 4, 1, 0, 12], [True, False, True, False, False])
+    assert list(readings) == [3.5, -3.5, 0.5, 0.0, -11.5]
+    assert raises(measure.signed_reading, [13], [True])
+    assert raises(measure.signed_reading, [3, 4], [True])
+
+
+def test_tdc_transfer_known_zero_and_step():
+    offsets = np.arange(-60e-12, 61e-12, 10e-12)
+    step, zero = 9e-12, 15e-12
+    q = np.minimum(np.ceil(np.abs(offsets - zero) / step), 12).astype(int)
+    readings = measure.signed_reading(q, offsets > zero)
+    fitted_zero, fitted_step = measure.tdc_transfer(offsets, readings, q)
+    assert abs(fitted_zero - zero) < 2e-12
+    assert abs(fitted_step - step) < 1e-12
+    assert raises(measure.tdc_transfer, offsets, -readings, q)          # sign swapped
+    assert raises(measure.tdc_transfer, offsets[:3], readings[:3], q[:3])
+    assert raises(measure.tdc_transfer, offsets, readings, q[:-1])
+
+
 if __name__ == "__main__":
     tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
     for test in tests:

@@ -10,8 +10,9 @@ pulses at 5.8 GHz.
 
 Fix: the gate bias is now 0.91 vdd (5.5 kohm over 55 kohm), and the mirror diode and tails run at
 half the current density (12.5 uA/um, w = 4 um and 32 um at l = 0.5 um), so the tails keep their
-current with 0.15 V across them. The clock gates then peak at vdd + 0.4 V with a 1.2 V tank swing;
-the clock transistor is on at that instant, so its gate oxide sees the gate-source voltage only.
+current with 0.15 V across them. The clock gates then peak at vdd + 0.3 V
+with a 1.2 V tank swing (1.56 V at ff_cold); the clock transistor is on at that instant, so its
+gate-source voltage stays below 1.28 V.
 
 Run: 3 ns transients at tt and ss_hot, 5.8 GHz, 0.8 V differential peak, ranges of the latch,
 tail and clock gate nodes over the last nanosecond.

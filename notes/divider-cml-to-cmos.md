@@ -14,5 +14,5 @@ Fix: an NMOS pair driven by both latch outputs with a PMOS mirror load and a 200
 same bias line. It slews its output from 0.15 V to vdd - 0.15 V at 2.9 GHz, and three tapered
 inverters take it to the first TSPC stage.
 
-Run: divider bench at ss_hot, 5.8 GHz, 0.8 V differential peak. Before the fix: no div32 edges after
+Run: divider bench at ss_hot, 5.8 GHz, 0.8 V differential peak. Before the fix: too few div32 edges after
 8 ns. After: div32 and div64 periods exactly 32 and 64 input periods.

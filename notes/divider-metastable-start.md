@@ -7,9 +7,9 @@ tank input only moved the outputs up and down together, with a differential part
 Cause: with a perfectly symmetric netlist the balanced state is a solution of the circuit, and
 ngspice has no noise to push the latches off it. On silicon, mismatch does this at once.
 
-Fix: one master load resistor is 4 % longer (rppd l = 2.3 um against 2.2 um). The operating point is
+Fix: one master load resistor is 4 % longer (rppd l = 2.7 um against 2.6 um). The operating point is
 then off balance and the divider starts within a nanosecond. The offset costs nothing in operation,
-because the 0.36 V swing is far larger than the 20 mV of offset it introduces.
+because the 0.45 V swing is far larger than the 20 mV of offset it introduces.
 
 Run: 5 GHz, 0.5 V differential peak at tt, 6 ns transient from the operating point. After the fix,
 random initial voltages on every latch and TSPC node (three seeds at tt) also give exact ÷32 and ÷64

@@ -127,6 +127,9 @@ def circuit(header, netlist, coarse, fine, vdd, loads=True):
     else:
         lines += ["Rdiv ib_div 0 5k", "Rbuf ib_buf 0 5k"]
     lines += code_sources(coarse, fine, vdd)
+    # The divider's dynamic nodes float at DC and the bias enable inverter sits at its trip point
+    # during source stepping: without these two lines some mismatch samples find no operating point.
+    lines += [".options rshunt=1e12", ".nodeset v(xbias.enb)=0"]
     return lines
 
 

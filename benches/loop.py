@@ -24,7 +24,7 @@ SEARCH_STOP = 5e-9
 FINE_LOW, FINE_HIGH = 64, 192    # free runs either side of the preset
 SETTLED = 8e-9                   # frequency window at the end of a free run
 ALIGN_AFTER = 1e-9               # aligned edge: the first div64 edge after this
-FREE_STOP = 20e-9
+FREE_STOP = 18e-9
 REF_DELAY = 0.5e-9
 # clk_ref2 minus div64 at the TDC pins in the calibration run; the TDC's own paths put its zero
 # away from 0 ps (+130 ps at tt in its first cut), so the sweep is wide
@@ -312,11 +312,11 @@ def tank_frequency(run, start):
     return measure.frequency(edges)
 
 
-def free_runs(header, netlist, folder, vdd, codes, stop, tag, extra=()):
+def free_runs(header, netlist, folder, vdd, codes, stop, tag, extra=(), tdc_at=None):
     jobs = []
     for coarse, fine in codes:
         name = f"{tag}_c{coarse}_f{fine}"
-        text, saved = deck(name, header, netlist, vdd, coarse, fine, REF_DELAY, None, None, stop)
+        text, saved = deck(name, header, netlist, vdd, coarse, fine, REF_DELAY, tdc_at, None, stop)
         jobs.append((name, text, saved))
     results = simulate(list(extra) + jobs, folder)
     return [results[name] for name, _, _ in jobs + list(extra)]
@@ -351,8 +351,10 @@ def pick_preset(header, netlist, folder, vdd, calibration):
 
     # a curved coarse law can miss the band by a few codes: move and try again
     for attempt in range(3):
+        # the TDC runs in the free runs too: trap's frequency error follows the mean time step,
+        # and the TDC's edges shorten it by some percent
         low, high = free_runs(header, netlist, folder, vdd, [(coarse, FINE_LOW), (coarse, FINE_HIGH)],
-                              FREE_STOP, "free")
+                              FREE_STOP, "free", tdc_at=2e-9)
         f_low, f_high = (tank_frequency(run, FREE_STOP - SETTLED) for run in (low, high))
         fine_step = (f_high - f_low) / (FINE_HIGH - FINE_LOW)
         log(f"coarse {coarse}: fine {FINE_LOW} {f_low / 1e9:.6f} GHz, fine {FINE_HIGH} "

@@ -4,6 +4,8 @@ outbuf bench: 5 GHz tank signal through source resistance, 50 fF + 20 fF loads, 
 .include cells.spice
 .options method=trap
 .param freq=5e9 amp=0.4 vcm=0.6
+* amp 0.4 is 0.8 V peak differential, the smallest tank swing; 0.6 gives 1.2 V
+* The duty loops settle in about 200 ns, so the outputs are measured from 250 ns.
 
 * TANK SIGNAL
 Vtp tp 0 SIN({vcm} {amp} {freq} 0 0 0)

@@ -7,8 +7,9 @@ XMen_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * TAIL MIRROR
 XMd ib ib vss vss sg13_lv_nmos w=2u l=0.25u ng=1  ; unit diode, 50 uA at 0.55 to 0.6 V
-XMpass_n ib en nb vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; gate line switch, no DC current
-XMpass_p ib enb nb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMpass_n ib en nb vss sg13_lv_nmos w=2u l=0.13u ng=1  ; gate line switch, low resistance at ss -40 C where both halves are weak
+XMpass_p ib enb nb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XCnb nb vss cap_cmim w=5u l=5u  ; 38 fF against kickback from the tails
 XMoff_nb nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; tail gates to vss when off
 XMt tail nb vss vss sg13_lv_nmos w=40u l=0.25u ng=20  ; 20 units: 1.0 mA
 

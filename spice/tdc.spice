@@ -4,7 +4,7 @@
 * Both lines see one load at each tap (arbiter clock and data gates, real or dummy); the slow
 * line adds a MOS capacitor on the inner node.
 .subckt tdc_stage_fast in out vdd vss
-XMN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 0.5u: ~40 ps per inverter at tt
+XMN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ 0.5u: ~48 ps per inverter at tt with its taps
 XMP1 mid in vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1  $ 1.5x n: near-equal rise and fall
 XMN2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as first inverter
 XMP2 out mid vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 $ as first inverter
@@ -29,8 +29,8 @@ Cw_out out vss 1f   $ wire estimate, 5 um stage pitch
 .subckt tdc ref div64 en clk_ref2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 lead vdd vss
 
 * REFERENCE BUFFER AND DIVIDE BY TWO
-Xref_in ref_n ref vdd vss sg13g2_inv_1  $ small input load
-Xref_buf ref_p ref_n vdd vss sg13g2_inv_2  $ drives divider and timeout clocks
+Xref_in ref_n ref vdd vss sg13g2_inv_1  $ small input load; also clocks the timeout
+Xref_buf ref_p ref_n vdd vss sg13g2_inv_2  $ sharp clock edge for the divide-by-two flop
 Xtie high vdd vss sg13g2_tiehi
 Xhalf ref2 ref2_n ref_p ref2_n high vdd vss sg13g2_dfrbp_1  $ own inverted output fed back
 Xref2_out clk_ref2 ref2 vdd vss sg13g2_buf_4  $ logic clock tree input

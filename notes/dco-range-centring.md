@@ -12,7 +12,7 @@ and the coarse step fell to 11 MHz.
 The coarse unit moved to L = 0.18 um (large-signal on/off ratio 2.0 against 1.77 at 0.15 um),
 so the same tuning needs less off capacitance; the fill was removed and the wide pair's own
 capacitance stands in for it. Coarse unit 15/0.18 um (15 fingers), fine unit 0.75/0.15 um.
-Result at tt: 4.52 to 5.49 GHz, coarse step 12.9 MHz, fine LSB 0.51 MHz, fixed part 38 %.
+Result at tt: 4.52 to 5.49 GHz, coarse step 12.8 MHz, fine LSB 0.53 MHz, fixed part 38 %.
 
 ## Runs
 The dco bench at tt for each sizing (scratch copies of the cell, then spice/dco_core.spice).

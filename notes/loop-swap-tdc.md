@@ -23,3 +23,21 @@ The count and the sign of the correction hold on transistors. Lock failed on the
 the free runs, which then had no TDC, predicted a frequency 0.2 % low (see the note on the free-run
 time step). The TDC's zero lies 126 ps from its pins (see the note on the TDC zero), and its transfer
 is uneven: between +161 and +246 ps it read 5.5, 6.5, 6.5 and 10.5 steps at +161, +190, +208 and +246 ps.
+
+With the TDC in the free runs and the gains set from the measured G (Kp 0.669, Ki 0.0134), blocks as
+of 17:45, the loop bench at tt gave:
+
+| figure (tt) | value |
+|---|---|
+| TDC zero and step | +125.9 ps, 10.57 ps |
+| preset | coarse 35, fine 106, 4.999778 GHz in the free runs (fine LSB 0.492 MHz, G = 0.119) |
+| phase at the six samples, run A | +156.5, +153.8, +159.7, +168.2, +177.4, +185.7 ps |
+| phase at the six samples, run B | +71.8, +69.2, +80.7, +95.5, +110.9, +125.4 ps |
+| TDC words, run A / run B | q 4 to 7, lead 1 / q 5 to 1, lead 0 (lead 1 at q 1 in the last) |
+| div_ratio, 20 periods | 32 every one |
+| correction_ps | 12.19 |
+| tran_locked | 1 |
+| CPU | 1668 and 1656 s for the closed runs, 79.3 min in all, about 46 min wall on two cores |
+
+Both runs still drift about +11 ps an update from the second update on (the tank keeps settling after
+the free runs' window), which the difference of the runs removes.

@@ -18,12 +18,13 @@ reference cycles (about 69 ns each with the aligned edge at 1.5 ns) then take ab
 two cores, and the whole bench about 40 minutes at a corner, above the 30 minutes of the bench entry
 and the plan's 20 minutes.
 
-What we changed: `gminsteps=0` (source stepping at once), free runs without the TDC (its div64 input
-gate kept as the load), the aligned edge at the divider's first div64 edge after 1 ns (tank cycle 7)
+What we changed: `gminsteps=0` (source stepping at once), the aligned edge at the divider's first div64 edge after 1 ns (tank cycle 7)
 instead of after 4 ns, and the last TDC word read 3.5 ns after its edge instead of at the falling
-clk_ref2 edge. The remaining cost is the two 64 ns runs themselves. Further options need a decision
-outside the bench: a longer time-out for the loop bench, a 5 ps maximum step (about 20 % fewer steps,
-40 a DCO cycle), or a TDC with fewer devices on the running edge.
+clk_ref2 edge. Free runs without the TDC were tried too and dropped again, because they predicted the frequency
+wrongly (see the note on the free-run step). The remaining cost is the two 64 ns runs themselves, so
+the bench entry's time-out is now 100 minutes, and the bench's place in CI's wall time is recorded in
+the README. Still open: a 5 ps maximum step (about 20 % fewer steps, 40 a DCO cycle), or arbiters
+with fewer devices than the kit flip-flops.
 
 Run: the closing deck of the loop bench at tt, 1.5 ns, with and without the transistor TDC
 (`rusage all`: 1643 iterations and 485 time points in both; 40 s and 20 s of transient).

@@ -1,8 +1,8 @@
 divider bench: counts, duty, supply current and input capacitance
-* Run with benches/run_divider.sh CORNER [FIN_HZ] [AMP_V]; it writes header.spice, netlist.spice and
+* Run with benches/run_block.sh divider CORNER fin=FIN_HZ amp=AMP_V; it writes header.spice, cells.spice and
 * stimulus.spice (.param fin, amp) next to a copy of this deck.
 .include header.spice
-.include netlist.spice
+.include cells.spice
 .include stimulus.spice
 .options method=trap
 * The TSPC nodes float at DC; without a shunt the operating point can fail at ss and -40 C.

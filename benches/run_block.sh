@@ -1,10 +1,12 @@
 #!/bin/sh
-# Runs a designer deck benches/BLOCK.sp at one corner: benches/run_block.sh BLOCK CORNER
-# CORNER: tt ss_hot ff_cold ss_cold ff_hot (the last two are the crossings). Output in build/bench/BLOCK-CORNER.
+# Runs a designer deck benches/BLOCK.sp at one corner: benches/run_block.sh BLOCK CORNER [NAME=VALUE ...]
+# CORNER: tt ss_hot ff_cold ss_cold ff_hot (the last two are the crossings). Each NAME=VALUE becomes a
+# .param in stimulus.spice (the divider deck takes fin and amp). Output in build/bench/BLOCK-CORNER[-VALUES].
 set -eu
 cd "$(dirname "$0")/.."
-block=${1:?usage: benches/run_block.sh BLOCK CORNER}
+block=${1:?usage: benches/run_block.sh BLOCK CORNER [NAME=VALUE ...]}
 corner=${2:-tt}
+[ $# -ge 2 ] && shift 2 || shift $#
 deck=benches/$block.sp
 [ -f "$deck" ] || { echo "no deck $deck" >&2; exit 1; }
 : "${PDK_ROOT:?PDK_ROOT not set}"
@@ -20,17 +22,28 @@ case $corner in
 esac
 
 run=build/bench/$block-$corner
+for setting in "$@"; do run=$run-${setting#*=}; done
 mkdir -p "$run"
+
+# same header as the sign-off's nominal runs
 cat > "$run/header.spice" <<HEADER
 * $corner
 .lib $models/cornerMOSlv.lib mos_$mos
+.lib $models/cornerMOShv.lib mos_$mos
 .lib $models/cornerRES.lib res_$rc
 .lib $models/cornerCAP.lib cap_$rc
+.lib $models/cornerHBT.lib hbt_$rc
+.lib $models/cornerDIO.lib dio_$mos
+.include $models/sg13g2_bondpad.lib
+.option seed=1
 .temp $temp
 .param vdd=$vdd
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HEADER
 cat "spice/$block.spice" > "$run/cells.spice"
+: > "$run/stimulus.spice"
+for setting in "$@"; do echo ".param $setting" >> "$run/stimulus.spice"; done
+
 osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
 cat > "$run/.spiceinit" <<INIT
 set num_threads=1

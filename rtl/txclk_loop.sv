@@ -20,7 +20,7 @@ module txclk_loop #(
     logic              running;
     logic [7:0]        fine_filtered;
 
-    tdc_decode decode (
+    locked_decode decode (
         .clk_ref2 (clk_ref2),
         .rst_n    (rst_n),
         .q        (q),

@@ -3,7 +3,7 @@ RTL := $(wildcard rtl/*.sv)
 LOGIC := build/logic/txclk_loop.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check loop clean
+.PHONY: all test check loop logic clean
 
 all: $(OSDI) $(LOGIC)
 
@@ -24,6 +24,9 @@ check: all
 
 loop: all
 	signoff sim signoff/txclk.toml loop --corner tt
+
+logic:
+	SIGNOFF_DIR=build/runs/logic bash benches/logic.sh
 
 clean:
 	rm -rf build

@@ -112,6 +112,7 @@ module logic_bench;
 
     // CASE WATCHES
     string case_name;
+    int    case_seed;
     int    case_failures;
     real   released;                     // ps, reset release of the case
     int    false_locks;                  // lock high with the phase 4 steps or more away
@@ -134,6 +135,28 @@ module logic_bench;
     int    last_state;
     real   last_state_time;
 
+    // RESTART, HANDSHAKE AND DISCARD WATCHES, checked in every case
+    real   restart_rise;                 // ps, last rise of div_restart
+    int    restart_widths_bad;           // div_restart high for other than one clk_ref2 period
+    bit    held_rise;                    // the last clk_ref2 rise found the PFD held
+    int    held_rises;
+    int    held_readings_used;           // readings of a held rise that reached the filter
+    int    early_clears;                 // mon_ref_lost cleared without the handshake or with lock held
+    int    seen_state;                   // sequencer state at the last clk_ref2 rise
+    int    realignments;                 // restarts called by saturated acquisition
+    int    early_realignments;           // of these, with fewer than 16 saturated readings before
+    real   band_done_time;               // ps, -1 before
+    real   restart_after_band;           // ps from band_done to the next restart, -1 before
+    int    loads;
+    real   fall_time;                    // ps, last clk_ref2 fall
+    int    outputs_off_fall;             // code, enable, restart or dither changes away from a clk_ref2 fall
+    int    window_length;                // T_s in the band search's present window
+    int    windows;
+    int    windows_bad;                  // windows of the wrong length for their bit
+    real   bias_on;                      // ps, -1 before
+    real   dco_on;
+    real   first_restart;
+
     always @(posedge clk_ref2) begin
         if (lock && (model.phase_error_ps >= 4.0 * model.tdc_step || model.phase_error_ps <= -4.0 * model.tdc_step))
             false_locks++;
@@ -150,6 +173,74 @@ module logic_bench;
             saturated_in_trim++;
         if (div_restart)
             saturated_run = 0;
+        held_rise  = model.hold;
+        seen_state = dut.state;
+    end
+
+    // a reading taken while the PFD was held must not reach the filter
+    always @(negedge clk_ref2) begin
+        #(1.0);
+        if (rst_n && held_rise) begin
+            held_rises++;
+            if (dut.reading_valid)
+                held_readings_used++;
+        end
+        held_rise = 1'b0;
+    end
+
+    always @(posedge div_restart) begin
+        restart_rise = $realtime;
+        #(1.0);
+        if (rst_n && seen_state == ACQUIRE && !dut.load) begin
+            realignments++;
+            if (saturated_run < 16)
+                early_realignments++;
+        end
+        if (rst_n && band_done_time >= 0.0 && restart_after_band < 0.0)
+            restart_after_band = restart_rise - band_done_time;
+    end
+
+    // a pulse that spans a reference loss is left to the divider's own one-shot
+    always @(negedge div_restart)
+        if (rst_n && ($realtime - restart_rise > T_REF2 + 100.0 || $realtime - restart_rise < T_REF2 - 100.0) &&
+            !(model.drop_length > 0.0 && model.drop_start < $realtime && model.drop_start + model.drop_length > restart_rise))
+            restart_widths_bad++;
+
+    always @(negedge mon_ref_lost)
+        if (rst_n && (dut.lock_ref || !dut.ref_ack))
+            early_clears++;
+
+    always @(posedge dut.band_done)
+        if (band_done_time < 0.0)
+            band_done_time = $realtime;
+
+    always @(posedge dut.load) loads++;
+
+    // the loop's outputs change only on the clk_ref2 fall, away from the vernier's window
+    always @(negedge clk_ref2) fall_time = $realtime;
+
+    always @(coarse or fine or dither or div_restart or en_bias or en_dco or en_div or en_tdc or en_buf)
+        if (rst_n && dut.rst_ref_n && $realtime != fall_time)
+            outputs_off_fall++;
+
+    always @(posedge en_bias) if (rst_n && bias_on < 0.0) bias_on = $realtime;
+    always @(posedge en_dco) if (rst_n && dco_on < 0.0) dco_on = $realtime;
+    always @(posedge div_restart) if (rst_n && first_restart < 0.0) first_restart = $realtime;
+
+    // band-search windows of 32 T_s for bits 5 to 3, of 128 T_s for bits 2 to 0 and for a repeat
+    always @(negedge clk_ref2) begin
+        #(1.0);
+        if (rst_n && dut.band.phase == 2'd2) begin
+            window_length++;
+        end else begin
+            // a window cut short by an abort or a reset is not judged
+            if (rst_n && window_length > 0 && dut.band.phase == 2'd3) begin
+                windows++;
+                if (window_length != ((dut.band.bit_index <= 3'd2 || dut.band.repeated) ? 128 : 32))
+                    windows_bad++;
+            end
+            window_length = 0;
+        end
     end
 
     always @(posedge div_restart) restarts++;
@@ -197,6 +288,7 @@ module logic_bench;
         reg_wdata = '0;
         #(100.0);
         case_name             = name;
+        case_seed             = seed;
         case_failures         = 0;
         false_locks           = 0;
         lock_rises            = 0;
@@ -213,6 +305,23 @@ module logic_bench;
         forbidden_locks       = 0;
         loss_count            = 0;
         loss_cycles           = -1;
+        restart_widths_bad    = 0;
+        held_rise             = 1'b0;
+        held_rises            = 0;
+        held_readings_used    = 0;
+        early_clears          = 0;
+        realignments          = 0;
+        early_realignments    = 0;
+        band_done_time        = -1.0;
+        restart_after_band    = -1.0;
+        loads                 = 0;
+        outputs_off_fall      = 0;
+        window_length         = 0;
+        windows               = 0;
+        windows_bad           = 0;
+        bias_on               = -1.0;
+        dco_on                = -1.0;
+        first_restart         = -1.0;
         for (int i = 0; i <= 9; i++) begin
             state_entry[i] = -1.0;
             state_time[i]  = 0.0;
@@ -246,13 +355,19 @@ module logic_bench;
     endtask
 
     task automatic end_case(input string summary);
+        check(restart_widths_bad == 0, $sformatf("div_restart not a one-shot of one T_s (%0d pulses)", restart_widths_bad));
+        check(held_readings_used == 0, $sformatf("%0d readings taken under restart reached the filter", held_readings_used));
+        check(early_clears == 0, "mon_ref_lost cleared without the handshake or before the clk_ref2 domain dropped lock");
+        check(outputs_off_fall == 0, $sformatf("%0d output changes away from a clk_ref2 fall", outputs_off_fall));
+        check(windows_bad == 0, $sformatf("%0d of %0d band-search windows of the wrong length", windows_bad, windows));
+        check(early_realignments == 0, $sformatf("%0d realignments after fewer than 16 full-scale readings", early_realignments));
         cases++;
         if (case_failures != 0)
             failed_cases = {failed_cases, " ", case_name};
         if (case_failures != 0)
-            $display("case %s: FAIL; %s", case_name, summary);
+            $display("case %s: FAIL; seed %0d, %s", case_name, case_seed, summary);
         else
-            $display("case %s: pass; %s", case_name, summary);
+            $display("case %s: pass; seed %0d, %s", case_name, case_seed, summary);
         rst_n = 1'b0;
         #(1000.0);
     endtask
@@ -392,9 +507,14 @@ module logic_bench;
                   $sformatf("code %0d/%0d is %.2f MHz off", coarse, fine, code_error_hz() * 1.0e-6));
         end
         check(false_locks == 0, $sformatf("lock high with the phase 4 steps or more away (%0d updates)", false_locks));
-        check(state_time[BAND] < 6.6e6 + 3.4e6 * dut.band_repeats, $sformatf("band search took %.2f us", microseconds(state_time[BAND])));
-        end_case($sformatf("%s, restart latency %.0f ps, lock at %.2f us (band %.2f, acquisition %.2f, trim %.2f us), G %.4f measured %.4f",
-                           corner_name(corner), restart_latency_ps, since_release(first_lock), microseconds(state_time[BAND]),
+        check(bias_on >= 0.0 && dco_on - bias_on >= 0.4e6, "DCO enabled less than 0.4 us after the bias");
+        check(first_restart >= 0.0 && first_restart - released <= 1.0e6,
+              $sformatf("first restart %.2f us after reset", since_release(first_restart)));
+        check(windows == 6 + dut.band_repeats, $sformatf("%0d band-search windows for %0d repeats", windows, dut.band_repeats));
+        check(state_time[BAND] <= 6.5e6 + 1.7e6 * dut.band_repeats, $sformatf("band search took %.2f us", microseconds(state_time[BAND])));
+        end_case($sformatf("%s, restart latency %.0f ps, lock at %.2f us (start %.2f, band %.2f with %0d repeats, acquisition %.2f, trim %.2f us), G %.4f measured %.4f",
+                           corner_name(corner), restart_latency_ps, since_release(first_lock), since_release(first_restart),
+                           microseconds(state_time[BAND]), dut.band_repeats,
                            microseconds(state_time[ACQUIRE]), microseconds(state_time[TRIM]), gain_true, measured_gain()));
     endtask
 
@@ -577,13 +697,64 @@ module logic_bench;
         end_case($sformatf("cal_fail %0d updates after the stop", updates));
     endtask
 
-    // S2: band search leaves a residual of 40 MHz either way
-    task automatic case_residual(input string name, input int seed, input real residual_hz);
+    // loss of lock from a frequency step, then re-acquisition with the band and the integrator kept
+    task automatic case_loss(input string name, input int seed, input real step_hz);
+        bit  locked;
+        bit  fell;
+        int  code;
+        int  updates;
+        int  fine_before;
+        real step_time;
+        begin_case(name, seed);
+        corner_tt();
+        code = centre_code();
+        place(code, 0.3 * model.fine_lsb);
+        launch(0.0);
+        configure(16'h0010, code);
+        wait_lock(5.0, locked);
+        check(locked, "no lock before the step");
+        hold_lock(64);
+        fine_before = fine;
+        loads       = 0;
+        band_starts = 0;
+        model.frequency_shift += step_hz;
+        model.retune();
+        step_time = $realtime;
+        fell      = 1'b0;
+        updates   = 0;
+        while (updates < 32 && !fell) begin
+            #(T_REF2);
+            updates++;
+            fell = !lock;
+        end
+        check(fell, "lock still high 32 updates after the step");
+        // lock may stay high with the phase off until the detector has seen 4 full-scale readings
+        false_locks = 0;
+        check(losses == 1, $sformatf("%0d loss events", losses));
+        first_lock = -1.0;
+        wait_lock(20.0, locked);
+        check(locked, "no lock again within 20 us of the step");
+        check(!cal_fail, "cal_fail raised");
+        check(coarse == 6'(code), "band not kept");
+        check(band_starts == 0, "band search run again");
+        check(loads == 0, "integrator reloaded");
+        check(!dut.moved_up && !dut.moved_down, "band-edge move");
+        check(code_error_hz() < 3.0 * model.fine_lsb && code_error_hz() > -3.0 * model.fine_lsb,
+              $sformatf("code %0d/%0d is %.2f MHz off", coarse, fine, code_error_hz() * 1.0e-6));
+        check(false_locks == 0, "lock high with the phase 4 steps or more away");
+        end_case($sformatf("step %+.0f MHz, lock fell after %0d updates, fine %0d to %0d, %0d realignments, lock again %.2f us after the step",
+                           step_hz * 1.0e-6, updates, fine_before, fine, realignments, microseconds(first_lock - step_time)));
+    endtask
+
+    // S2, a residual of 40 MHz either way after the band search. The start phase is the first div64 rise
+    // after the restart, set by the restart latency, and 400 ps puts it on the aligned rise.
+    task automatic case_residual(input string name, input int seed, input real residual_hz, input real restart_latency_ps);
         bit locked;
         bit done;
         int steps;
         begin_case(name, seed);
         corner_tt();
+        model.restart_latency = restart_latency_ps;
         launch(0.0);
         done  = 1'b0;
         steps = 1000;
@@ -597,12 +768,15 @@ module logic_bench;
         wait_lock(20.0, locked);
         check(locked, "no lock within 20 us");
         check(!cal_fail, "cal_fail raised");
-        check(restarts >= 2, "no realignment after the band search");
-        check(longest_saturated_run <= 65, $sformatf("%0d full-scale readings in a row", longest_saturated_run));
+        check(restart_after_band >= 0.0 && restart_after_band <= 2.0 * T_REF2,
+              $sformatf("no restart within 2 T_s of the band search's end (%.1f ns)", restart_after_band * 1.0e-3));
+        check(realignments > 0, "no realignment after a run of full-scale readings");
+        check(longest_saturated_run <= 64, $sformatf("%0d full-scale readings in a row", longest_saturated_run));
         check(!dut.moved_up && !dut.moved_down, "band-edge move");
         check(false_locks == 0, "lock high with the phase 4 steps or more away");
-        end_case($sformatf("residual %.0f MHz, %0d restarts, longest full-scale run %0d, lock at %.2f us",
-                           residual_hz * 1.0e-6, restarts, longest_saturated_run, since_release(first_lock)));
+        end_case($sformatf("residual %.0f MHz, first div64 rise %+.0f ps from the aligned one, %0d realignments, longest full-scale run %0d, lock at %.2f us",
+                           residual_hz * 1.0e-6, restart_latency_ps - 400.0, realignments, longest_saturated_run,
+                           since_release(first_lock)));
     endtask
 
     // S3: the first trial code 72 MHz high; the divider phase at the first window is stepped until it reads exactly 64
@@ -671,12 +845,14 @@ module logic_bench;
         int          readings;
         bit          first_right;
         real         frequency;
+        real         early;
         begin_case(name, seed);
         corner_tt();
         code = centre_code();
         place(code, 3.0e6);
         frequency          = model.code_frequency(6'(code), 8'd128);
-        // release on the fall, first div64 rise 30 ps before the clk_ref2 rise that follows
+        // release one T_s and the latency after restart's rise, first div64 rise 30 ps before the
+        // clk_ref2 rise that follows restart's fall
         model.restart_latency = 0.5 * T_REF2 - 30.0 - model.restart_cycles * 1.0e12 / frequency;
         launch(0.0);
         configure(16'h0002, code);
@@ -686,6 +862,11 @@ module logic_bench;
             reached = div_restart;
         end
         check(reached, "no restart");
+        // the aligned clk_ref2 rise follows this fall, restart's
+        @(posedge clk_ref2);
+        #(1.0);
+        early = $realtime - 1.0 - model.last_div64_rise;
+        check(early > 25.0 && early < 35.0, $sformatf("first div64 rise %.1f ps before the aligned rise", early));
         fine_at_restart = fine;
         highest         = fine;
         readings        = 0;
@@ -700,13 +881,47 @@ module logic_bench;
             if (fine > highest)
                 highest = fine;
         end
+        check(held_rises == 1, $sformatf("%0d clk_ref2 rises with the PFD held", held_rises));
         check(first_right, "first reading after the restart is not a short lead");
         check(highest <= fine_at_restart + 1, $sformatf("fine pushed the wrong way to %0d from %0d", highest, fine_at_restart));
         wait_lock(20.0, locked);
         check(locked, "no lock within 20 us");
         check(false_locks == 0, "lock high with the phase 4 steps or more away");
-        end_case($sformatf("first reading right %0b, fine %0d to at most %0d, lock at %.2f us", first_right,
-                           fine_at_restart, highest, since_release(first_lock)));
+        end_case($sformatf("DCO +3 MHz, first div64 rise %.1f ps early, %0d held reading discarded, first reading right %0b, fine %0d to at most %0d, lock at %.2f us",
+                           early, held_rises, first_right, fine_at_restart, highest, since_release(first_lock)));
+    endtask
+
+    // T2, the reference lost while restart is high. The divider releases on its own, so div64 runs on
+    // and the monitor flags the loss.
+    task automatic case_restart_ref_loss(input string name, input int seed);
+        bit  locked;
+        int  code;
+        int  edges;
+        real back;
+        begin_case(name, seed);
+        corner_tt();
+        code = centre_code();
+        place(code, 0.3 * model.fine_lsb);
+        launch(0.0);
+        configure(16'h0002, code);
+        @(posedge div_restart);
+        model.drop_start  = $realtime + 100.0;
+        model.drop_length = 2.0e6;
+        back  = model.drop_start + model.drop_length;
+        edges = 0;
+        while ($realtime < back) begin
+            @(posedge div64 or posedge clk_ref2);
+            if (div64 && $realtime < back)
+                edges++;
+        end
+        check(edges > 100, $sformatf("%0d div64 rises in the 2 us loss", edges));
+        check(loss_cycles >= 0 && loss_cycles <= 16, $sformatf("mon_ref_lost after %0d div64 cycles", loss_cycles));
+        wait_lock(20.0, locked);
+        check(locked, "no lock within 20 us of the return");
+        check(!cal_fail, "cal_fail raised");
+        check(false_locks == 0, "lock high with the phase 4 steps or more away");
+        end_case($sformatf("%0d div64 rises in the loss, flag after %0d div64 cycles, lock %.2f us after the return", edges,
+                           loss_cycles, microseconds(first_lock - back)));
     endtask
 
     // T5: reference lost for 10 us after lock, lock checked at every div64 edge after its return
@@ -727,9 +942,10 @@ module logic_bench;
         model.drop_start  = $realtime + 20.0;
         model.drop_length = 10.0e6;
         back = model.drop_start + model.drop_length;
-        #(40.0 * T_REF2);
+        // the flag comes within 16 div64 cycles of the first missing rise, and lock falls with it
+        #(18.0 * T_REF2);
         lock_forbidden = 1'b1;
-        check(!lock, "lock high 40 T_s into the loss");
+        check(!lock, "lock high 18 T_s into the loss");
         #(back - $realtime + 64.0 * T_REF2);
         lock_forbidden = 1'b0;
         check(forbidden_locks == 0, $sformatf("lock high at %0d div64 edges after the return", forbidden_locks));
@@ -778,8 +994,11 @@ module logic_bench;
                            measured * 100.0, offset * 100.0, mon_freq_ok));
     endtask
 
-    // T1: every decoded reading within half a step of the true phase, loop open, dither on
-    task automatic case_dither(input string name, input int seed, input real phase_steps);
+    // T1 with the loop open. Every decoded reading must lie within half a step of the true phase. With
+    // the dither on, all four levels are used and the mean reading comes within 1/8 step of the phase,
+    // where the bare bin midpoint can be half a step off. With it off, the level stays 0 and the reading
+    // is the bin midpoint.
+    task automatic case_dither(input string name, input int seed, input real phase_steps, input bit dither_on);
         int  code;
         int  readings;
         int  off;
@@ -787,18 +1006,24 @@ module logic_bench;
         real error;
         real worst;
         real truth;
+        real sum;
+        real midpoint;
+        real mean_error;
+        string mode;
         begin_case(name, seed);
+        mode = dither_on ? "on" : "off";
         corner_tt();
         code = centre_code();
         place(code, 0.0);
         launch(0.0);
-        configure(16'h0001, code);
+        configure(dither_on ? 16'h0001 : 16'h0009, code);
         #(80.0 * T_REF2);
         model.kick(phase_steps * model.tdc_step - model.phase_error_ps);
         #(4.0 * T_REF2);
         readings = 0;
         off      = 0;
         worst    = 0.0;
+        sum      = 0.0;
         for (int i = 0; i < 4; i++)
             levels[i] = 0;
         for (int i = 0; i < 256; i++) begin
@@ -807,6 +1032,7 @@ module logic_bench;
             if (dut.valid) begin
                 truth = model.phase_error_ps / model.tdc_step;
                 error = $itor(dut.error_x8) / 8.0 - truth;
+                sum  += error;
                 if (error < 0.0)
                     error = -error;
                 if (error > worst)
@@ -816,10 +1042,22 @@ module logic_bench;
                 readings++;
             end
         end
+        mean_error = readings > 0 ? sum / readings : 0.0;
         check(readings > 200, "too few readings");
         check(off == 0, $sformatf("%0d of %0d readings more than half a step off, worst %.3f", off, readings, worst));
-        check(levels[0] > 0 && levels[1] > 0 && levels[2] > 0 && levels[3] > 0, "a dither level never used");
-        end_case($sformatf("phase %.2f steps, %0d readings, worst %.3f steps off", phase_steps, readings, worst));
+        if (dither_on) begin
+            for (int i = 0; i < 4; i++)
+                check(levels[i] > 32 && levels[i] < 96, $sformatf("dither level %0d used %0d times in 256", i, levels[i]));
+            check(mean_error < 0.125 && mean_error > -0.125, $sformatf("mean reading %.3f steps off the phase", mean_error));
+        end else begin
+            check(levels[0] == 256, "dither level not 0 with the dither off");
+            midpoint = (phase_steps > 0.0 ? 1.0 : -1.0) * ($ceil(phase_steps > 0.0 ? phase_steps : -phase_steps) - 0.5);
+            check(mean_error + phase_steps - midpoint < 0.01 && midpoint - phase_steps - mean_error < 0.01,
+                  $sformatf("mean reading %.3f steps off the phase, the bin midpoint %.3f", mean_error, midpoint - phase_steps));
+        end
+        end_case($sformatf("phase %.2f steps, dither %s, %0d readings, worst %.3f and mean %+.3f steps off, levels %0d %0d %0d %0d",
+                           phase_steps, mode, readings, worst, mean_error,
+                           levels[0], levels[1], levels[2], levels[3]));
     endtask
 
     // tracking with the lock frequency a fraction above fine 128: the mean code over 256 updates
@@ -894,6 +1132,13 @@ module logic_bench;
         logic [15:0] value;
         logic [5:0]  band;
         logic [7:0]  code_fine;
+        logic [15:0] kept [0:4];
+        logic [15:0] gain_read;
+        int          expected;
+        int          gain_nominal = 4260;   // G0 = 0.13, 15 fractional bits as GAIN
+        int          bad_writes;
+        int          flagged;
+        int          starts;
         int          moves;
         begin_case(name, seed);
         corner_tt();
@@ -968,8 +1213,111 @@ module logic_bench;
         first_lock = -1.0;
         wait_lock(20.0, locked);
         check(locked, "no lock after recalibration");
+
+        // writes to read-only and unused addresses change nothing and set the sticky flag
+        for (int address = 0; address <= 4; address++) begin
+            read_register(4'(address), value);
+            kept[address] = value;
+        end
+        check(!kept[0][7], "write error set before any bad write");
+        bad_writes = 0;
+        flagged    = 0;
+        starts     = band_starts;
+        for (int address = 5; address <= 15; address++) begin
+            write_register(4'(address), 16'hFFFF);
+            bad_writes++;
+            read_register(CONTROL, value);
+            if (value[7])
+                flagged++;
+            check(value[7], $sformatf("write to 0x%h not flagged", 4'(address)));
+            check((value & 16'hFF7F) == kept[0], $sformatf("CONTROL %h after a write to 0x%h, %h before", value, 4'(address), kept[0]));
+            for (int other = 1; other <= 4; other++) begin
+                read_register(4'(other), value);
+                check(value == kept[other], $sformatf("register 0x%h reads %h after a write to 0x%h, %h before", 4'(other), value, 4'(address), kept[other]));
+            end
+            if (address >= 11) begin
+                read_register(4'(address), value);
+                check(value == 16'h0000, $sformatf("unused 0x%h reads %h", 4'(address), value));
+            end
+
+            // the flag holds over good writes until a 1 is written to CONTROL[7]
+            if (address == 11) begin
+                write_register(FINE_PRESET, kept[2]);
+                write_register(CONTROL, kept[0]);
+                read_register(CONTROL, value);
+                check(value[7], "write error cleared by a good write");
+            end
+            write_register(CONTROL, kept[0] | 16'h0080);
+            read_register(CONTROL, value);
+            check(value == kept[0], $sformatf("CONTROL reads %h after the clear, %h before", value, kept[0]));
+        end
+        check(dut.state == TRACK && lock && band_starts == starts, "loop disturbed by writes to read-only or unused addresses");
+
+        // gains above their range read back and act clamped; trim scales the clamped defaults by G0/G
+        write_register(KP_DEFAULT, 16'hFFFF);
+        write_register(KI_DEFAULT, 16'hFFFF);
+        read_register(KP_DEFAULT, value);
+        check(value == 16'd4096, $sformatf("KP_DEFAULT reads %0d after 65535, 4096 expected", value));
+        read_register(KI_DEFAULT, value);
+        check(value == 16'd1311, $sformatf("KI_DEFAULT reads %0d after 65535, 1311 expected", value));
+        read_register(CONTROL, value);
+        check(!value[7], "a clamped gain flagged as a write error");
+        write_control(16'h0020);
+        wait_state(ACQUIRE, 2000, reached);
+        check(reached, "no acquisition after recalibration with the gains clamped high");
+        read_register(KP_IN_USE, value);
+        check(value == 16'd4096 && dut.filter.kp_held == 16'd4096, $sformatf("Kp in acquisition %0d, 4096 expected", value));
+        read_register(KI_IN_USE, value);
+        check(value == 16'd1311 && dut.filter.ki_held == 16'd1311, $sformatf("Ki in acquisition %0d, 1311 expected", value));
+        first_lock = -1.0;
+        wait_lock(20.0, locked);
+        check(locked, "no lock with the gains clamped high");
+        read_register(STATUS, value);
+        check(value[7] && !value[6], $sformatf("status %h, trimmed gains expected", value));
+        read_register(GAIN, gain_read);
+        read_register(KP_IN_USE, value);
+        expected = (4096 * gain_nominal) / gain_read;
+        check(value == 16'(expected) && dut.filter.kp_held == value, $sformatf("trimmed Kp %0d for the clamped default, %0d expected", value, expected));
+        read_register(KI_IN_USE, value);
+        expected = (1311 * gain_nominal) / gain_read;
+        check(value == 16'(expected) && dut.filter.ki_held == value, $sformatf("trimmed Ki %0d for the clamped default, %0d expected", value, expected));
+        hold_lock(64);
+
+        // gains below their range, in use untrimmed
+        write_register(KP_DEFAULT, 16'd1);
+        write_register(KI_DEFAULT, 16'd0);
+        read_register(KP_DEFAULT, value);
+        check(value == 16'd2048, $sformatf("KP_DEFAULT reads %0d after 1, 2048 expected", value));
+        read_register(KI_DEFAULT, value);
+        check(value == 16'd328, $sformatf("KI_DEFAULT reads %0d after 0, 328 expected", value));
+        write_control(16'h0024);
+        wait_state(BAND, 10, reached);
+        check(reached, "recalibrate did not start a band search with the gains clamped low");
+        first_lock = -1.0;
+        wait_lock(20.0, locked);
+        check(locked, "no lock with the gains clamped low");
+        read_register(KP_IN_USE, value);
+        check(value == 16'd2048 && dut.filter.kp_held == 16'd2048, $sformatf("Kp in use %0d, 2048 expected", value));
+        read_register(KI_IN_USE, value);
+        check(value == 16'd328 && dut.filter.ki_held == 16'd328, $sformatf("Ki in use %0d, 328 expected", value));
+        hold_lock(64);
+
+        // a gain written on the rising edge reaches the filter at the next fall, the update edge
+        @(negedge clk_ref2);
+        reg_addr  = KP_DEFAULT;
+        reg_wdata = 16'd3000;
+        reg_we    = 1'b1;
+        @(posedge clk_ref2);
+        #(1.0);
+        check(dut.kp_default == 16'd3000 && dut.filter.kp_held == 16'd2048, "Kp reached the filter before the update edge");
+        @(negedge clk_ref2);
+        reg_we = 1'b0;
+        #(1.0);
+        check(dut.filter.kp_held == 16'd3000, "Kp not in the filter at the update edge");
+        hold_lock(64);
         check(false_locks == 0, "lock high with the phase 4 steps or more away");
-        end_case($sformatf("band %0d, relocked after manual and after recalibration", coarse));
+        end_case($sformatf("band %0d, relocked after manual, after recalibration and with the gains clamped high and low; %0d of %0d bad writes flagged",
+                           coarse, flagged, bad_writes));
     endtask
 
     `include "logic_cases.svh"

@@ -31,7 +31,7 @@ module logic_model (
     real    jitter_ps;                      // rms, on each clk_ref2 rise
     real    drop_start;                     // ps, reference stopped from here
     real    drop_length;                    // ps, 0 for none
-    real    restart_latency;                // ps from restart's fall to the count's release
+    real    restart_latency;                // ps the release follows restart's rise, beyond one T_s
     real    restart_cycles;                 // DCO cycles from the release to the first div64 rise
     real    bank_delay;                     // ps from a clk_ref2 fall to the new code in the DCO
     real    frequency_shift;                // Hz added to the table
@@ -56,6 +56,7 @@ module logic_model (
     real down_time;
     bit  restart_seen;
     bit  preset;                            // divider chain held by restart
+    real release_time;                      // ps, pending release of the chain, -1 for none
     bit  hold;
     bit  tdc_on;
     int  level;
@@ -161,6 +162,7 @@ module logic_model (
         down            = 1'b0;
         restart_seen    = 1'b0;
         preset          = 1'b0;
+        release_time    = -1.0;
         hold            = 1'b0;
         tdc_on          = 1'b0;
         last_div64_rise = -1.0e9;
@@ -251,19 +253,22 @@ module logic_model (
             q        = 12'hFFF;
             pfd_time = -1.0;
         end
-        // restart's rise presets the chain (div64 low, no edges); its fall releases it, and the first
-        // div64 rise comes restart_cycles DCO cycles after the release latency
+        // restart's rise presets the chain (div64 low, no edges) and the divider releases it on its own a
+        // fixed time later, so a reference lost while restart is high cannot stop div64. The first div64
+        // rise comes restart_cycles DCO cycles after the release.
         if (div_restart && !restart_seen && !dead) begin
-            preset     = 1'b1;
-            div32      = 1'b0;
-            div64      = 1'b0;
-        end
-        if (!div_restart && restart_seen && preset) begin
-            preset     = 1'b0;
-            phase      = 32.0 - restart_cycles - frequency * (fall + restart_latency - now) * 1.0e-12;
-            phase_time = now;
+            preset       = 1'b1;
+            div32        = 1'b0;
+            div64        = 1'b0;
+            release_time = fall + T_REF2 + restart_latency;
         end
         restart_seen = div_restart;
+    endtask
+
+    task automatic release_divider(input real now);
+        preset     = 1'b0;
+        phase      = 32.0 - restart_cycles;
+        phase_time = now;
     endtask
 
     // EVENT LOOP
@@ -281,6 +286,7 @@ module logic_model (
             if (next_fall < now) now = next_fall;
             if (sample_time >= 0.0 && sample_time < now) now = sample_time;
             if (pfd_time >= 0.0 && pfd_time < now) now = pfd_time;
+            if (release_time >= 0.0 && release_time < now) now = release_time;
             if (toggle_at < now) now = toggle_at;
             if (now > $realtime) begin
                 fork
@@ -317,6 +323,9 @@ module logic_model (
             end else if (now == pfd_time) begin
                 pfd_time = -1.0;
                 pfd_divider_rise(now);
+            end else if (now == release_time) begin
+                release_time = -1.0;
+                release_divider(now);
             end else begin
                 divider_toggle(now);
             end

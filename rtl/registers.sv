@@ -56,6 +56,19 @@ module registers (
     localparam logic [15:0] KP_RESET = 16'd2521;   // 0.6155
     localparam logic [15:0] KI_RESET = 16'd655;    // 0.00999
 
+    // Written gains are clamped to where the loop keeps its margins. Above Kp 1.0 the untrimmed loop at
+    // G = 0.26 has under 6 dB of gain margin, and below Kp 0.5 with Ki at 0.02 the trimmed loop has under
+    // 45 degrees of phase margin. Below Ki 0.005 acquisition from 40 MHz no longer fits the 20 us cold start.
+    localparam logic [15:0] KP_LOW  = 16'd2048;    // 0.5
+    localparam logic [15:0] KP_HIGH = 16'd4096;    // 1.0
+    localparam logic [15:0] KI_LOW  = 16'd328;     // 0.005
+    localparam logic [15:0] KI_HIGH = 16'd1311;    // 0.02
+
+    // A write to a read-only or unused address changes nothing and sets write_error. The register port
+    // has no read strobe, so the flag is cleared by writing 1 to CONTROL[7]; a read-modify-write of
+    // CONTROL that sees the flag clears it and keeps the other fields.
+    logic write_error;
+
     always_ff @(posedge clk_cfg or negedge rst_n) begin
         if (!rst_n) begin
             manual          <= 1'b0;
@@ -69,6 +82,7 @@ module registers (
             fine_preset     <= 8'd128;
             kp_default      <= KP_RESET;
             ki_default      <= KI_RESET;
+            write_error     <= 1'b0;
         end else begin
             recalibrate <= 1'b0;
             if (reg_we) begin
@@ -81,12 +95,14 @@ module registers (
                         track_direct    <= reg_wdata[4];
                         recalibrate     <= reg_wdata[5];
                         sigma_delta_off <= reg_wdata[6];
+                        if (reg_wdata[7])
+                            write_error <= 1'b0;
                     end
                     COARSE_PRESET: coarse_preset <= reg_wdata[5:0];
                     FINE_PRESET:   fine_preset   <= reg_wdata[7:0];
-                    KP_DEFAULT:    kp_default    <= reg_wdata;
-                    KI_DEFAULT:    ki_default    <= reg_wdata;
-                    default: ;
+                    KP_DEFAULT:    kp_default    <= (reg_wdata < KP_LOW) ? KP_LOW : (reg_wdata > KP_HIGH) ? KP_HIGH : reg_wdata;
+                    KI_DEFAULT:    ki_default    <= (reg_wdata < KI_LOW) ? KI_LOW : (reg_wdata > KI_HIGH) ? KI_HIGH : reg_wdata;
+                    default:       write_error   <= 1'b1;
                 endcase
             end
         end
@@ -94,7 +110,7 @@ module registers (
 
     always_comb begin
         case (reg_addr)
-            CONTROL:       reg_rdata = {9'd0, sigma_delta_off, 1'b0, track_direct, dither_off, skip_trim, skip_band, manual};
+            CONTROL:       reg_rdata = {8'd0, write_error, sigma_delta_off, 1'b0, track_direct, dither_off, skip_trim, skip_band, manual};
             COARSE_PRESET: reg_rdata = {10'd0, coarse_preset};
             FINE_PRESET:   reg_rdata = {8'd0, fine_preset};
             KP_DEFAULT:    reg_rdata = kp_default;

@@ -3,8 +3,9 @@ task automatic run_cases();
     real gains [0:1];
     int  seed;
 
-    // COLD START, one parameter set a corner; the divider's first div64 rise 30 DCO cycles and
-    // 0.6 to 1.0 ns after restart's fall (divider bench), 400 ps after the aligned rise at 800 ps
+    // COLD START, one parameter set a corner. The divider has no restart input yet, so the first div64
+    // rise is taken as 30 DCO cycles after a latency of 0 to 1.4 ns from restart's fall. A latency of
+    // 400 ps puts it on the aligned clk_ref2 rise.
     case_cold("cold_tt", 0, 101, 1.0, 800.0);
     case_cold("cold_ss_hot", 1, 102, 1.0, 1000.0);
     case_cold("cold_ff_cold", 2, 103, 1.0, 600.0);
@@ -19,6 +20,7 @@ task automatic run_cases();
     case_trim("trim_fail_g002", 204, 0.02, 0.5, 2.0, 1'b1);
     case_trim("trim_fail_g050", 205, 0.5, -0.5, 2.0, 1'b1);
     case_trim("s4_residue_1lsb", 206, 0.26, 1.0, 2.0, 1'b0);
+    case_trim("s4_residue_1lsb_g013", 207, 0.13, -1.0, -2.0, 1'b0);
 
     // R3: start phase x start error x G
     errors = '{10.0e6, -10.0e6, 25.0e6, -25.0e6, 40.0e6, -40.0e6};
@@ -40,16 +42,29 @@ task automatic run_cases();
     case_band_edge("r4_band_edge_twice", 305, -100.0e6, 1'b1);
     case_dco_stop("dco_stop_in_lock", 306);
 
+    // LOSS OF LOCK
+    case_loss("loss_step_plus20", 307, 20.0e6);
+    case_loss("loss_step_minus20", 308, -20.0e6);
+
     // S2, S3, S5
-    case_residual("s2_residual_plus40", 401, 40.0e6);
-    case_residual("s2_residual_minus40", 402, -40.0e6);
+    case_residual("s2_residual_plus40_early", 401, 40.0e6, 0.0);
+    case_residual("s2_residual_plus40_aligned", 407, 40.0e6, 400.0);
+    case_residual("s2_residual_plus40_late", 408, 40.0e6, 800.0);
+    case_residual("s2_residual_plus40_later", 409, 40.0e6, 1400.0);
+    case_residual("s2_residual_minus40_early", 402, -40.0e6, 0.0);
+    case_residual("s2_residual_minus40_aligned", 410, -40.0e6, 400.0);
+    case_residual("s2_residual_minus40_late", 411, -40.0e6, 800.0);
+    case_residual("s2_residual_minus40_later", 412, -40.0e6, 1400.0);
     case_exact_64("s3_exact_64", 403);
     case_dropout("s5_dropout_band", 405);
 
     // T1, T2, T5
-    case_dither("t1_dither_plus", 501, 2.3);
-    case_dither("t1_dither_minus", 502, -0.6);
+    case_dither("t1_dither_plus", 501, 2.3, 1'b1);
+    case_dither("t1_dither_minus", 502, -0.6, 1'b1);
+    case_dither("t1_dither_near", 506, 0.3, 1'b1);
+    case_dither("t1_dither_off", 507, 2.3, 1'b0);
     case_restart_edge("t2_restart_edge", 503);
+    case_restart_ref_loss("t2_reference_lost_in_restart", 504);
     case_reference_loss("t5_reference_loss", 505);
 
     // MONITOR

@@ -5,7 +5,8 @@ and makes the 5.000 GHz half-rate clock of a 10 Gb/s serial-link transmitter, fr
 −40 to 125 °C. The oscillator is an LC DCO tuned by binary-weighted banks of sg13_lv PMOS varactors in
 inversion mode, with their bulk at vdd and their bit lines driven rail to rail, so that no switch sits
 in series with the tank. A 12-stage vernier TDC behind a tri-state PFD compares the divided clock with
-the halved reference, and SystemVerilog logic at 78.125 MHz closes the loop.
+the halved reference, and SystemVerilog logic at 78.125 MHz (txclk_ctrl) starts, calibrates, closes and
+watches the loop.
 
 ```
  ref_in 156.25 MHz ─► tdc: ref buffer, ÷2 ─► clk_ref2 78.125 MHz ─────────────┐
@@ -81,7 +82,8 @@ installs only NumPy.
 | tdc | spice/tdc.spice | always-on reference buffer and ÷2, tri-state PFD of kit flip-flops, 12-stage vernier with an arbiter per stage |
 | bias | spice/bias.spice | self-biased reference with an rppd resistor and a start-up branch |
 | outbuf | spice/outbuf.spice | CML buffer, CML-to-CMOS, drivers for 50 fF + 20 fF per output |
-| logic | rtl/ | TDC decode and PI filter that act during a locked run |
+| txclk_ctrl | rtl/*.sv | sequencer, counting band search, pipelined PI filter with a first-order sigma-delta on the fine code, dither sequence, trim, lock detection, register block, monitor (below) |
+| txclk_loop | rtl/txclk_loop.sv, locked_decode.sv, pi_filter.sv | decode and PI filter started from preset codes, which the loop bench on transistors still runs (listed as one-logic) |
 
 ## Open items
 

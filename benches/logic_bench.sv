@@ -372,6 +372,12 @@ module logic_bench;
         #(1000.0);
     endtask
 
+    task automatic count_cal_fail_case();
+        cal_fail_cases++;
+        if (case_failures != 0)
+            calfail_missed++;
+    endtask
+
     function automatic real microseconds(input real picoseconds);
         return picoseconds * 1.0e-6;
     endfunction
@@ -481,6 +487,71 @@ module logic_bench;
         return $itor(dut.trim_gain) / 32768.0;
     endfunction
 
+    // CASE STARTS
+
+    // coarse code at the centre, DCO placed at the offset, model and reset started
+    task automatic start_centred(input real offset_hz, output int code);
+        code = centre_code();
+        place(code, offset_hz);
+        launch(0.0);
+    endtask
+
+    // typical corner, DCO 0.3 LSB above fine 128, straight to tracking and locked
+    task automatic start_locked(input string name, input int seed, input string event_name, output int code);
+        bit locked;
+        begin_case(name, seed);
+        corner_tt();
+        start_centred(0.3 * model.fine_lsb, code);
+        configure(16'h0010, code);
+        wait_lock(5.0, locked);
+        check(locked, {"no lock before the ", event_name});
+    endtask
+
+    // typical corner at loop gain G, band search skipped, run until the given state
+    task automatic start_at_gain(input string name, input int seed, input real gain, input real offset_hz,
+                                 input int state, input int limit, input string missed, output bit reached);
+        int code;
+        begin_case(name, seed);
+        corner_tt();
+        set_gain(gain);
+        start_centred(offset_hz, code);
+        configure(16'h0002, code);
+        wait_state(state, limit, reached);
+        check(reached, missed);
+    endtask
+
+    // REGISTER CASE STEPS
+
+    task automatic recalibrate(input logic [15:0] control, input string missed_band, input string missed_lock);
+        bit reached;
+        bit locked;
+        write_control(control);
+        wait_state(BAND, 10, reached);
+        check(reached, missed_band);
+        first_lock = -1.0;
+        wait_lock(20.0, locked);
+        check(locked, missed_lock);
+    endtask
+
+    // defaults written out of range read back clamped
+    task automatic write_defaults(input logic [15:0] kp, input logic [15:0] ki, input logic [15:0] kp_clamped,
+                                  input logic [15:0] ki_clamped);
+        logic [15:0] value;
+        write_register(KP_DEFAULT, kp);
+        write_register(KI_DEFAULT, ki);
+        read_register(KP_DEFAULT, value);
+        check(value == kp_clamped, $sformatf("KP_DEFAULT reads %0d after %0d, %0d expected", value, kp, kp_clamped));
+        read_register(KI_DEFAULT, value);
+        check(value == ki_clamped, $sformatf("KI_DEFAULT reads %0d after %0d, %0d expected", value, ki, ki_clamped));
+    endtask
+
+    task automatic check_gains_in_use(input logic [15:0] kp, input logic [15:0] ki, input string stage);
+        logic [15:0] value;
+        read_register(KP_IN_USE, value);
+        check(value == kp && dut.filter.kp_held == kp, $sformatf("Kp %s %0d, %0d expected", stage, value, kp));
+        read_register(KI_IN_USE, value);
+        check(value == ki && dut.filter.ki_held == ki, $sformatf("Ki %s %0d, %0d expected", stage, value, ki));
+    endtask
 
     // CASE KINDS
 
@@ -526,16 +597,7 @@ module logic_bench;
         logic [15:0] kp_in_use;
         logic [15:0] ki_in_use;
         logic [15:0] status;
-        int          code;
-        begin_case(name, seed);
-        corner_tt();
-        set_gain(gain);
-        code = centre_code();
-        place(code, 0.0);
-        launch(0.0);
-        configure(16'h0002, code);
-        wait_state(TRIM, 2000, reached);
-        check(reached, "trim never entered");
+        start_at_gain(name, seed, gain, 0.0, TRIM, 2000, "trim never entered", reached);
         if (reached) begin
             model.frequency_shift += residue_lsb * model.fine_lsb;
             model.retune();
@@ -571,16 +633,7 @@ module logic_bench;
                               input real start_phase_ps);
         bit reached;
         bit locked;
-        int code;
-        begin_case(name, seed);
-        corner_tt();
-        set_gain(gain);
-        code = centre_code();
-        place(code, error_hz);
-        launch(0.0);
-        configure(16'h0002, code);
-        wait_state(ACQUIRE, 200, reached);
-        check(reached, "acquisition never entered");
+        start_at_gain(name, seed, gain, error_hz, ACQUIRE, 200, "acquisition never entered", reached);
         #(T_REF2);
         model.kick(start_phase_ps);
         wait_lock(20.0, locked);
@@ -626,9 +679,7 @@ module logic_bench;
         #(100.0 * T_REF2);
         check(failed, "no cal_fail within 10 us");
         check(lock_rises == 0, "lock rose");
-        cal_fail_cases++;
-        if (case_failures != 0)
-            calfail_missed++;
+        count_cal_fail_case();
         end_case($sformatf("cal_fail at %.2f us, cause %0d, lock rises %0d", since_release(state_entry[9]),
                            dut.fail_cause, lock_rises));
     endtask
@@ -640,9 +691,7 @@ module logic_bench;
         int steps;
         begin_case(name, seed);
         corner_tt();
-        code = centre_code();
-        place(code, offset_hz);
-        launch(0.0);
+        start_centred(offset_hz, code);
         configure(16'h0002, code);
         if (expect_fail) begin
             steps = $rtoi(20.0e6 / T_REF2);
@@ -652,9 +701,7 @@ module logic_bench;
             check(cal_fail, "no cal_fail within 20 us");
             check(dut.fail_cause == 2'd3, $sformatf("cause %0d", dut.fail_cause));
             check(lock_rises == 0, "lock rose");
-            cal_fail_cases++;
-            if (case_failures != 0)
-                calfail_missed++;
+            count_cal_fail_case();
         end else begin
             wait_lock(20.0, locked);
             check(locked, "no lock within 20 us");
@@ -668,17 +715,9 @@ module logic_bench;
 
     // DCO stops while locked: the div32 watch raises cal_fail and lock falls
     task automatic case_dco_stop(input string name, input int seed);
-        bit  locked;
         int  code;
         int  updates;
-        begin_case(name, seed);
-        corner_tt();
-        code = centre_code();
-        place(code, 0.3 * model.fine_lsb);
-        launch(0.0);
-        configure(16'h0010, code);
-        wait_lock(5.0, locked);
-        check(locked, "no lock before the stop");
+        start_locked(name, seed, "stop", code);
         model.dead           = 1'b1;
         model.dead_frequency = 0.0;
         model.retune();
@@ -691,9 +730,7 @@ module logic_bench;
         check(cal_fail && dut.fail_cause == 2'd1, "no cal_fail for a stopped DCO within 40 updates");
         check(!lock, "lock high with the DCO stopped");
         check(dut.dco_stopped, "stopped DCO not flagged");
-        cal_fail_cases++;
-        if (case_failures != 0)
-            calfail_missed++;
+        count_cal_fail_case();
         end_case($sformatf("cal_fail %0d updates after the stop", updates));
     endtask
 
@@ -705,14 +742,7 @@ module logic_bench;
         int  updates;
         int  fine_before;
         real step_time;
-        begin_case(name, seed);
-        corner_tt();
-        code = centre_code();
-        place(code, 0.3 * model.fine_lsb);
-        launch(0.0);
-        configure(16'h0010, code);
-        wait_lock(5.0, locked);
-        check(locked, "no lock before the step");
+        start_locked(name, seed, "step", code);
         hold_lock(64);
         fine_before = fine;
         loads       = 0;
@@ -900,9 +930,7 @@ module logic_bench;
         real back;
         begin_case(name, seed);
         corner_tt();
-        code = centre_code();
-        place(code, 0.3 * model.fine_lsb);
-        launch(0.0);
+        start_centred(0.3 * model.fine_lsb, code);
         configure(16'h0002, code);
         @(posedge div_restart);
         model.drop_start  = $realtime + 100.0;
@@ -930,14 +958,7 @@ module logic_bench;
         logic [5:0] band;
         real  back;
         int   code;
-        begin_case(name, seed);
-        corner_tt();
-        code = centre_code();
-        place(code, 0.3 * model.fine_lsb);
-        launch(0.0);
-        configure(16'h0010, code);
-        wait_lock(5.0, locked);
-        check(locked, "no lock before the loss");
+        start_locked(name, seed, "loss", code);
         band = coarse;
         model.drop_start  = $realtime + 20.0;
         model.drop_length = 10.0e6;
@@ -969,9 +990,7 @@ module logic_bench;
         logic [12:0] previous;
         begin_case(name, seed);
         corner_tt();
-        code = centre_code();
-        place(code, offset * F_OUT);
-        launch(0.0);
+        start_centred(offset * F_OUT, code);
         configure(16'h0001, code);
         previous = mon_count;
         updated = 1'b0;
@@ -1013,9 +1032,7 @@ module logic_bench;
         begin_case(name, seed);
         mode = dither_on ? "on" : "off";
         corner_tt();
-        code = centre_code();
-        place(code, 0.0);
-        launch(0.0);
+        start_centred(0.0, code);
         configure(dither_on ? 16'h0001 : 16'h0009, code);
         #(80.0 * T_REF2);
         model.kick(phase_steps * model.tdc_step - model.phase_error_ps);
@@ -1079,9 +1096,7 @@ module logic_bench;
         begin_case(name, seed);
         set_corner(corner);
         mode = shaped ? "on" : "off";
-        code = centre_code();
-        place(code, -fraction * model.fine_lsb);
-        launch(0.0);
+        start_centred(-fraction * model.fine_lsb, code);
         #(3.0 * T_REF2);
         write_register(COARSE_PRESET, 16'(code));
         write_register(CONTROL, shaped ? 16'h0010 : 16'h0010 | SD_OFF);
@@ -1207,12 +1222,7 @@ module logic_bench;
         check(coarse == band, $sformatf("band %0d after leaving manual, %0d before", coarse, band));
 
         // recalibration
-        write_control(16'h0020);
-        wait_state(BAND, 10, reached);
-        check(reached, "recalibrate did not start a band search");
-        first_lock = -1.0;
-        wait_lock(20.0, locked);
-        check(locked, "no lock after recalibration");
+        recalibrate(16'h0020, "recalibrate did not start a band search", "no lock after recalibration");
 
         // writes to read-only and unused addresses change nothing and set the sticky flag
         for (int address = 0; address <= 4; address++) begin
@@ -1254,21 +1264,13 @@ module logic_bench;
         check(dut.state == TRACK && lock && band_starts == starts, "loop disturbed by writes to read-only or unused addresses");
 
         // gains above their range read back and act clamped; trim scales the clamped defaults by G0/G
-        write_register(KP_DEFAULT, 16'hFFFF);
-        write_register(KI_DEFAULT, 16'hFFFF);
-        read_register(KP_DEFAULT, value);
-        check(value == 16'd4096, $sformatf("KP_DEFAULT reads %0d after 65535, 4096 expected", value));
-        read_register(KI_DEFAULT, value);
-        check(value == 16'd1311, $sformatf("KI_DEFAULT reads %0d after 65535, 1311 expected", value));
+        write_defaults(16'hFFFF, 16'hFFFF, 16'd4096, 16'd1311);
         read_register(CONTROL, value);
         check(!value[7], "a clamped gain flagged as a write error");
         write_control(16'h0020);
         wait_state(ACQUIRE, 2000, reached);
         check(reached, "no acquisition after recalibration with the gains clamped high");
-        read_register(KP_IN_USE, value);
-        check(value == 16'd4096 && dut.filter.kp_held == 16'd4096, $sformatf("Kp in acquisition %0d, 4096 expected", value));
-        read_register(KI_IN_USE, value);
-        check(value == 16'd1311 && dut.filter.ki_held == 16'd1311, $sformatf("Ki in acquisition %0d, 1311 expected", value));
+        check_gains_in_use(16'd4096, 16'd1311, "in acquisition");
         first_lock = -1.0;
         wait_lock(20.0, locked);
         check(locked, "no lock with the gains clamped high");
@@ -1284,22 +1286,10 @@ module logic_bench;
         hold_lock(64);
 
         // gains below their range, in use untrimmed
-        write_register(KP_DEFAULT, 16'd1);
-        write_register(KI_DEFAULT, 16'd0);
-        read_register(KP_DEFAULT, value);
-        check(value == 16'd2048, $sformatf("KP_DEFAULT reads %0d after 1, 2048 expected", value));
-        read_register(KI_DEFAULT, value);
-        check(value == 16'd328, $sformatf("KI_DEFAULT reads %0d after 0, 328 expected", value));
-        write_control(16'h0024);
-        wait_state(BAND, 10, reached);
-        check(reached, "recalibrate did not start a band search with the gains clamped low");
-        first_lock = -1.0;
-        wait_lock(20.0, locked);
-        check(locked, "no lock with the gains clamped low");
-        read_register(KP_IN_USE, value);
-        check(value == 16'd2048 && dut.filter.kp_held == 16'd2048, $sformatf("Kp in use %0d, 2048 expected", value));
-        read_register(KI_IN_USE, value);
-        check(value == 16'd328 && dut.filter.ki_held == 16'd328, $sformatf("Ki in use %0d, 328 expected", value));
+        write_defaults(16'd1, 16'd0, 16'd2048, 16'd328);
+        recalibrate(16'h0024, "recalibrate did not start a band search with the gains clamped low",
+                    "no lock with the gains clamped low");
+        check_gains_in_use(16'd2048, 16'd328, "in use");
         hold_lock(64);
 
         // a gain written on the rising edge reaches the filter at the next fall, the update edge

@@ -39,6 +39,7 @@ module trim (
     logic [2:0]        ramps, ramps_next;
     logic [17:0]       reciprocal_sum, reciprocal_sum_next;   // sum of 2^16 / N
     logic [3:0]        step_next;
+    logic [15:0]       previous, previous_next;      // 2^16 / N of the ramp before, in the other direction
     logic signed [4:0] offset_held;
     logic              timed_out_next;
     logic              measure, measure_next;         // the fourth ramp is summed: take G
@@ -52,14 +53,17 @@ module trim (
     logic              crossed_start;
     logic              crossed_end;
     logic              past_turn;
+    logic              pair_short;
     logic              ramp_short;
     logic [3:0]        step_kept;
     logic [17:0]       scaled;
     logic [17:0]       measured;
     logic              divider_p_busy;
     logic              divider_i_busy;
-    logic [28:0]       quotient_p;
-    logic [28:0]       quotient_i;
+    logic [15:0]       quotient_p;
+    logic [15:0]       quotient_i;
+    logic              overflow_p;
+    logic              overflow_i;
     logic              gain_bad;
     logic              divided;
 
@@ -74,7 +78,11 @@ module trim (
     assign past_turn     = (since_step >= 7'(IGNORED));
     assign crossed_start = rising ? (error_x8 > -8'sd32) : (error_x8 < 8'sd32);
     assign crossed_end   = rising ? (error_x8 >= 8'sd32) : (error_x8 <= -8'sd32);
-    assign ramp_short    = (updates_final < 7'(SHORTEST)) && (step > 4'd2);
+
+    // a residue splits N into a short and a long ramp, so after the first ramp at a step each ramp is
+    // judged together with the one before it: the step halves when their mean of 1/N reads N below 12
+    assign pair_short    = (17'(previous) + 17'(reciprocal)) > 17'(2 * reciprocals[SHORTEST]);
+    assign ramp_short    = (step > 4'd2) && (ramps != 3'd0 ? pair_short : updates_final < 7'(SHORTEST));
     assign step_kept     = ramp_short ? step >> 1 : step;
 
     // G = travel mean(1/N) / s; the travel is 8 steps, 7.75 with the dither's threshold offsets
@@ -92,24 +100,26 @@ module trim (
     assign gain_bad = (gain < GAIN_LOW) || (gain > GAIN_HIGH);
     assign divided  = !measure && !divide_start && !divider_p_busy && !divider_i_busy;
 
-    serial_divider #(.DIVIDEND_WIDTH(29), .DIVISOR_WIDTH(16)) divider_p (
+    serial_divider #(.DIVIDEND_WIDTH(29), .DIVISOR_WIDTH(16), .QUOTIENT_WIDTH(16)) divider_p (
         .clk_ref2 (clk_ref2),
         .rst_n    (rst_n),
         .start    (divide_start),
         .dividend (29'(kp_base) * 29'(GAIN_NOMINAL)),
         .divisor  (gain),
         .busy     (divider_p_busy),
-        .quotient (quotient_p)
+        .quotient (quotient_p),
+        .overflow (overflow_p)
     );
 
-    serial_divider #(.DIVIDEND_WIDTH(29), .DIVISOR_WIDTH(16)) divider_i (
+    serial_divider #(.DIVIDEND_WIDTH(29), .DIVISOR_WIDTH(16), .QUOTIENT_WIDTH(16)) divider_i (
         .clk_ref2 (clk_ref2),
         .rst_n    (rst_n),
         .start    (divide_start),
         .dividend (29'(ki_base) * 29'(GAIN_NOMINAL)),
         .divisor  (gain),
         .busy     (divider_i_busy),
-        .quotient (quotient_i)
+        .quotient (quotient_i),
+        .overflow (overflow_i)
     );
 
     // NEXT STATE; offset goes straight to the fine register, so a step follows its reading by one update
@@ -122,6 +132,7 @@ module trim (
         ramps_next          = ramps;
         reciprocal_sum_next = reciprocal_sum;
         step_next           = step;
+        previous_next       = previous;
         offset              = offset_held;
         timed_out_next      = 1'b0;
         measure_next        = 1'b0;
@@ -177,6 +188,7 @@ module trim (
                             ramps_next          = '0;
                             reciprocal_sum_next = '0;
                         end else begin
+                            previous_next       = reciprocal;
                             reciprocal_sum_next = reciprocal_sum + 18'(reciprocal);
                             ramps_next          = ramps + 1'b1;
                             if (ramps == 3'd3) begin
@@ -218,6 +230,7 @@ module trim (
             ramps          <= '0;
             reciprocal_sum <= '0;
             step           <= 4'd8;
+            previous       <= '0;
             offset_held    <= '0;
             timed_out      <= 1'b0;
             measure        <= 1'b0;
@@ -238,6 +251,7 @@ module trim (
             ramps          <= ramps_next;
             reciprocal_sum <= reciprocal_sum_next;
             step           <= step_next;
+            previous       <= previous_next;
             offset_held    <= offset;
             timed_out      <= timed_out_next;
             measure        <= measure_next;
@@ -251,8 +265,8 @@ module trim (
                 gain <= gain_next;
             if (phase == DIVIDE && divided && !abort) begin
                 failed <= gain_bad;
-                kp     <= gain_bad ? kp_base : (|quotient_p[28:16]) ? 16'hFFFF : quotient_p[15:0];
-                ki     <= gain_bad ? ki_base : (|quotient_i[28:16]) ? 16'hFFFF : quotient_i[15:0];
+                kp     <= gain_bad ? kp_base : overflow_p ? 16'hFFFF : quotient_p;
+                ki     <= gain_bad ? ki_base : overflow_i ? 16'hFFFF : quotient_i;
                 done   <= 1'b1;
             end
         end

@@ -85,20 +85,176 @@ installs only NumPy.
 | txclk_ctrl | rtl/*.sv | sequencer, counting band search, pipelined PI filter with a first-order sigma-delta on the fine code, dither sequence, trim, lock detection, register block, monitor (below) |
 | txclk_loop | rtl/txclk_loop.sv, locked_decode.sv, pi_filter.sv | decode and PI filter started from preset codes, which the loop bench on transistors still runs (listed as one-logic) |
 
+## Control logic
+
+txclk_ctrl runs on clk_ref2 (78.125 MHz, T_s = 12.8 ns), which the TDC makes from the reference at
+all times, so the logic runs from reset. After reset the sequencer enables the bias, then the DCO,
+divider, TDC and buffer, restarts the divider aligned to clk_ref2 and runs the band search: a
+counting SAR over the six coarse bits on div32, with 32 T_s windows for bits 5 to 3 and 128 T_s for
+bits 2 to 0. A short window that reads exactly 64 is repeated with 128 T_s before its bit is
+decided. The divider is restarted again, and the PI filter acquires with Kp ×2 and Ki ×4 on
+full-scale readings. After 16 consecutive full-scale readings the divider is realigned. Once the
+error has stayed within one TDC step for 8 updates the filter is held and trim steps the fine code
+by ±s LSB, counting the updates for the error to travel from −4 to +4 steps. The loop gain G is
+taken from the mean of 1/N over two up and two down ramps, and the tracking gains are scaled by
+G0/G. Lock is flagged after 64 updates within two steps.
+
+The decode registers the TDC word on the clk_ref2 fall and takes the bin midpoint, e = ±(q − ½),
+less the known dither level. The filter is pipelined in two stages on the falling edge, and the
+codes change on the fall 2.5 T_s after the measuring rise, away from the vernier's window. The fine
+code carries a first-order sigma-delta on the filter's fraction (notes on the fine-code sigma-delta).
+div_restart is one T_s wide and the reading taken under it is discarded.
+
+The logic leaves the loop on these events:
+
+- full-scale readings in 4 of 16 updates drop lock and return to acquisition with the band and
+  integrator kept;
+- fine within 8 LSB of a rail for 32 updates moves the coarse band one code toward that rail, and a
+  second move the same way raises cal_fail;
+- no div32 edges, counts that do not follow the code, or no band in range raise cal_fail, with lock
+  low and the enables held;
+- a lost reference (mon_ref_lost) drops lock. On its return the loop re-acquires with the band and
+  integrator kept if a lock had been completed, and restarts the band search otherwise. The monitor
+  clears mon_ref_lost only after the clk_ref2 domain has dropped lock, so lock never pulses while
+  the phase is unknown.
+
+The monitor runs on div64. It takes a Gray count of clk_ref2 over 4,096 div64 cycles (4,096 in lock,
+±4 counts for ±0.1 %), publishes mon_count and mon_freq_ok, raises mon_ref_lost when the
+synchronised count stalls for 8 div64 cycles, and reads the lock flag through a synchroniser.
+
+### Ports
+
+| port | direction | domain | meaning |
+|---|---|---|---|
+| clk_ref2 | in | | 78.125 MHz from the TDC, the logic's clock (exported as clk_cfg) |
+| div32, div64 | in | | from the divider: band-search count and stopped-DCO watch (div32), monitor clock (div64) |
+| rst_n | in | async | reset, active low |
+| q[11:0], lead | in | clk_ref2 | TDC thermometer code and sign, registered on the clk_ref2 fall |
+| reg_addr[3:0], reg_wdata[15:0], reg_we | in | clk_ref2 | register writes, taken on the clk_ref2 rise |
+| reg_rdata[15:0] | out | | register read, follows reg_addr |
+| coarse[5:0], fine[7:0] | out | clk_ref2 | bank codes, registered, changed on the clk_ref2 fall |
+| en_bias, en_dco, en_div, en_tdc, en_buf | out | clk_ref2 | block enables |
+| div_restart | out | clk_ref2 | divider restart and TDC hold, one T_s |
+| dither[1:0] | out | clk_ref2 | TDC dither level |
+| lock, cal_fail | out | clk_ref2 | status; lock is also low while mon_ref_lost is high |
+| mon_count[12:0], mon_ref_lost, mon_freq_ok | out | div64 | monitor |
+
+### Registers
+
+Writes are taken on the rising clk_ref2 edge with reg_we high, and the loop takes the new value at
+the next clk_ref2 fall. Bits that a register does not define are ignored on write. A write to a
+read-only or unused address changes nothing and sets write_error, which stays set until a 1 is
+written to it. A gain written outside its range is clamped to the nearest end, and the clamp does
+not set write_error.
+
+| address | register | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | [0] manual | 0 | rw | codes from the presets, loop open; clearing it restarts from the band search |
+| | | [1] skip_band | 0 | rw | start from COARSE_PRESET instead of the band search |
+| | | [2] skip_trim | 0 | rw | no trim, KP_DEFAULT and KI_DEFAULT in use |
+| | | [3] dither_off | 0 | rw | dither held at 0 and not subtracted in the decode |
+| | | [4] track_direct | 0 | rw | from reset, tracking at once from the presets |
+| | | [5] recalibrate | 0 | w, reads 0 | write 1 to restart from the band search and clear cal_fail |
+| | | [6] sigma_delta_off | 0 | rw | fine code rounded instead of the first-order sigma-delta |
+| | | [7] write_error | 0 | w1c | set by a write to a read-only or unused address |
+| 0x1 | COARSE_PRESET | [5:0] | 32 | rw | coarse code for manual, skip_band and track_direct |
+| 0x2 | FINE_PRESET | [7:0] | 128 | rw | fine code and integrator start |
+| 0x3 | KP_DEFAULT | [15:0] | 2521 | rw, clamped to 2048 to 4096 | tracking Kp0 at G0 = 0.13, ×4096 (0.6155) |
+| 0x4 | KI_DEFAULT | [15:0] | 655 | rw, clamped to 328 to 1311 | tracking Ki0 at G0 = 0.13, ×65536 (0.00999) |
+| 0x5 | KP_IN_USE | [15:0] | 2521 | ro | Kp in use (Kp0·G0/G after trim, else KP_DEFAULT) |
+| 0x6 | KI_IN_USE | [15:0] | 655 | ro | Ki in use |
+| 0x7 | GAIN | [15:0] | 0 | ro | measured loop gain G, ×32768 |
+| 0x8 | STATUS | [3:0] | 0 | ro | sequencer state (table below) |
+| | | [4] | 0 | ro | lock (clk_ref2 domain) |
+| | | [5] | 0 | ro | cal_fail |
+| | | [6] | 0 | ro | trim_fail |
+| | | [7] | 0 | ro | trimmed gains in use |
+| | | [8] | 0 | ro | reference lost (mon_ref_lost, synchronised) |
+| | | [9] | 0 | ro | DCO stopped (div32 still for 8 updates) |
+| | | [11:10] | 0 | ro | cal_fail cause: 1 no div32 edges, 2 counts do not follow the code, 3 no band in range or a second band-edge move |
+| | | [12], [13] | 0 | ro | band moved up, band moved down |
+| 0x9 | CODE | [5:0], [15:8] | 32, 128 | ro | coarse and fine codes |
+| 0xA | READING | [7:0] | 0 | ro | last reading, 8e, signed |
+| | | [11:8] | 8 | ro | trim step s |
+| | | [15:12] | 0 | ro | short windows repeated in the last band search |
+| 0xB to 0xF | unused | | 0 | reads 0 | a write sets write_error |
+
+| state | name | what happens |
+|---|---|---|
+| 0 | BIAS | en_bias high for 32 T_s |
+| 1 | START | DCO, divider, TDC and buffer enabled for 32 T_s; cal_fail if div32 is still |
+| 2 | RESTART | div_restart high for one T_s, filter held |
+| 3 | BAND | band search on div32 counts |
+| 4 | ACQUIRE | PI filter with the gear on full-scale readings, realignment after 16 full-scale updates |
+| 5 | TRIM | filter held, fine stepped by ±s, G from the mean of 1/N over up and down ramps |
+| 6 | TRACK | tracking gains scaled from G, lock detection |
+| 7 | REF_LOST | reference lost, waits for mon_ref_lost to clear |
+| 8 | MANUAL | codes from the presets, loop open |
+| 9 | FAIL | cal_fail high, lock low, enables held |
+
+The tracking gains are set for G0 = 0.13 with the filter's 2.5 T_s latency (G0·Kp = 0.08, ζ = 1).
+After trim the logic scales Kp and Ki by G0/G, and a measured G outside [0.03, 0.4] keeps the
+defaults and sets trim_fail. KP_DEFAULT is clamped to Kp0 = 0.5 to 1.0 and KI_DEFAULT to 0.005 to
+0.02: above Kp0 = 1.0 the untrimmed loop has under 6 dB of gain margin at G = 0.26, below 0.5 the
+trimmed loop has under 45° of phase margin with the largest Ki, and below Ki0 = 0.005 acquisition
+from 40 MHz takes longer than the cold-start budget allows.
+
+### Logic bench
+
+The logic figures come from the logic bench (benches/logic.sh) at LOGICRUN. It runs the
+self-checking Icarus bench (benches/logic_bench.sv), which closes the loops around an event model of
+the DCO, divider and TDC written with the loop's equations (benches/logic_model.sv), the reset test
+(benches/logic_reset.sv), and a Yosys synthesis of txclk_ctrl timed by OpenSTA. The model takes one
+parameter set a corner (tests/cases/logic_tt.svh and the others), typed in from the dco and tdc
+benches of the CI run at b68c3fc. Every case has its own fixed seed. These are RTL figures on the
+event model, not the behavioural ngspice model and not a routed netlist.
+
+| row | figure | value | limit |
+|---|---|---|---|
+| logic_bench | logic.failures | FAILURES | at most 0 |
+| logic_cases | logic.cases | CASES | at least 6 |
+| logic_calfail | logic.calfail_flagged | 1 | at least 1 |
+| logic_reset | logic.reset_unknowns | 0 | at most 0 |
+| monitor_accuracy | logic.monitor_error_pct | 0.0079 % | at most 0.1 % |
+| monitor_ref_loss | logic.ref_loss_cycles | 10 div64 cycles | at most 16 |
+| logic_setup (project row) | logic.setup_slack_ns | SLACK ns | at least 0 |
+
+The setup slack is that of the synthesised netlist on the kit's slow Liberty (1.08 V, 125 °C) with a
+5 % late derate and ideal clocks, clk_ref2 at 12.8 ns, div32 at 5.5 ns and div64 at 11 ns (the
+divider's fastest input of 5.8 GHz), the TDC word settled 3 ns after the clk_ref2 rise and 3 ns of
+register bus on each side. The routed figure at the slow and fast corners comes with the flow.
+
+| cases | what they check |
+|---|---|
+| cold_* (6) | cold start at the tt, ss_hot and ff_cold parameter sets and with the divider's restart latency from 0 to 1.4 ns: COLDTIMES at the three parameter sets |
+| trim_* (5), s4_* (2) | trimmed G within 15 % at G = 0.05, 0.13 and 0.26 with half an LSB of code residue, trim_fail at 0.02 and 0.5, a one-LSB residue at G = 0.26 and 0.13 |
+| r3_* (192) | 16 start phases × ±10, ±25 and ±40 MHz × G = 0.05 and 0.26: every case locks |
+| r4_* (5), dco_stop_in_lock | a carry with the target inside it, band-edge moves up and down, a second move and a dead DCO raising cal_fail, a DCO stopped in lock |
+| loss_step_* (2) | a ±20 MHz step in lock: lock drops, band and integrator kept, lock again |
+| s2_* (8), s3_exact_64, s5_dropout_band | realignment at ±40 MHz of residual with the first div64 rise 400 ps early to 1 ns late, the repeated 128 T_s window, a reference lost during the band search |
+| t1_* (4), t2_* (2), t5_reference_loss | dither subtraction and its off bit, a restart with the DCO 3 MHz fast and the first div64 edge 30 ps early, a reference lost during a restart, a 10 µs reference loss with lock checked at every div64 edge after the return |
+| monitor_* (4) | frequency offsets of ±0.05 % and ±0.3 % |
+| sd_* (5) | the fine-code sigma-delta at fractional lock codes, and with it off |
+| registers_in_run | writes during a run, writes to read-only and unused addresses, gains written out of range at both ends, manual mode and recalibration |
+
+Every case also checks the rules that hold throughout: div_restart lasts one T_s, no reading taken
+under it reaches the filter, each band-search window has its length, the codes, enables, restart and
+dither change only on the clk_ref2 fall, and mon_ref_lost clears only after the clk_ref2 domain has
+dropped lock.
+
 ## Open items
 
 The pending list holds every row of the specification that is not met and every part that is not built
-yet. In short, the behavioural model with its settling run, the noise budget, the sequencer, band
-search, trim, lock detection, register block and monitor, the logic bench and reset test, the flow,
-the drawn dco_core with its analog configuration, the four faults and the datasheet are still to come.
-The loop bench finds no operating point at ff_cold, so the lock rows that hold at every corner are open
-there. At the crossings run by hand (ss at −40 °C and 1.14 V, ff at 125 °C and 1.14 V) the DCO loses
-its oscillation at the bottom of its range at ss −40 °C and draws more than its 3 mA tail budget at
-ff 125 °C, and the output buffer's duty loops stop its outputs at ss −40 °C. Each design failure met
-so far has a short note with its cause and fix in notes/.
+yet. In short, the behavioural model with its settling run, the noise budget, the flow, the drawn
+dco_core with its analog configuration, three of the four faults and the datasheet are still to
+come, and the loop bench on transistors still runs the first-cut decode and filter of txclk_loop
+rather than txclk_ctrl. The loop bench finds no operating point at ff_cold, so the lock rows that
+hold at every corner are open there. At the crossings run by hand (ss at −40 °C and 1.14 V, ff at
+125 °C and 1.14 V) the DCO loses its oscillation at the bottom of its range at ss −40 °C and draws
+more than its 3 mA tail budget at ff 125 °C, and the output buffer's duty loops stop its outputs at
+ss −40 °C. Each design failure met so far has a short note with its cause and fix in notes/.
 
-The plan's review findings and the second round of cases are in doc/design_review.rst, and the
-status of each finding with the run that covers it is in docs/review.md.
+The plan's review findings, each with its covering test and status, are in doc/design_review.rst.
 
 ## Running it
 
@@ -106,12 +262,16 @@ The main job, the typical-corner loop on transistors with its table of figures:
 
     make all && signoff sim signoff/txclk.toml loop --corner tt
 
+The logic bench (about 1.5 minutes on one core):
+
+    make logic
+
 The tests, as CI runs them (every configuration in signoff/, whole, then the pending list):
 
     .ci/run
 
 The tools it needs are ngspice 45 with its d_cosim code model and the Icarus shim, Icarus Verilog,
-OpenVAF, Yosys, GNU make, Python 3.11 with NumPy (installed by .ci/run into build/venv), the IHP SG13G2
+OpenVAF, Yosys with read_slang and OpenSTA, GNU make, Python 3.11 with NumPy (installed by .ci/run into build/venv), the IHP SG13G2
 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in the pending list, signoff/pending, which gives the reason for each row and lists every part of the

@@ -16,7 +16,15 @@ half a cycle of recovery time. The code now changes on the fall 2.5 T_s after th
 away from the vernier's window, and the tracking Ki was set for that latency.
 
 Run: Yosys read_slang and synth on sg13g2_stdcell_slow_1p08V_125C, OpenSTA with a 5 % derate and ideal
-clocks (clk_ref2 12.8 ns on both edges, div32 5.5 ns, div64 11 ns), at commit 5848d72. Worst setup
+clocks (clk_ref2 12.8 ns on both edges, div32 5.5 ns, div64 11 ns), on the first pipelined filter. Worst setup
 slack +1.40 ns in the clk_ref2 domain (stage 1; stage 2 takes 8.6 ns of its 12.8 ns), +1.65 ns in the
 div64 monitor. On the fast Liberty +3.33 ns, worst hold +0.12 ns. The same after OpenROAD
 repair_design buffering, which leaves the reset net unbuffered; reset recovery is still met (+2.05 ns).
+
+The logic bench now makes this check itself (benches/logic_synth.tcl, logic_timing.tcl and
+logic.sdc). It maps the gates for delay and buffers and sizes them as the stock flow's speed script
+does, and gives each asynchronous reset net a sg13g2_buf_16, because unbuffered the release of the
+clk_ref2 domain's 688 flops took 17 ns and showed as a false recovery failure of −8.6 ns. With the
+register block's write error and gain clamp in, the worst setup slack is +1.746 ns (reg_rdata to
+the register bus under its 3 ns budget), +2.54 ns for the filter's first stage, +1.79 ns in the div64
+monitor, recovery +4.78 ns and hold +0.29 ns (logic bench at commit ecc16c4).

@@ -45,7 +45,7 @@ at the slow corner, unbuffered). Netting the residue against Kp·e first, as in
 integral − Ki·e − (Kp·e − r), brought stage 2 back to 10.1 ns.
 
 Yosys read_slang and synth on sg13g2_stdcell_slow_1p08V_125C, OpenSTA with a 5 % derate and ideal
-clocks (clk_ref2 12.8 ns with both edges used, div32 5.5 ns, div64 11 ns), at commit 0bfde77:
+clocks (clk_ref2 12.8 ns with both edges used, div32 5.5 ns, div64 11 ns), with the modulator in:
 
 | path | slow 1.08 V 125 °C | fast 1.32 V −40 °C |
 |---|---|---|
@@ -74,5 +74,5 @@ The same synthesis of the previous commit gave +1.40 ns worst at slow (stage 1) 
   extra CONTROL write delays its tracking start by five T_s.
 - Trim's measured G at the three parameter sets (cold starts): 0.1297 for 0.1251 (tt), 0.0903 for
   0.0898 (ss_hot), 0.1869 for 0.1802 (ff_cold).
-- The planted fault logic_dither_sign still applies to a clean copy of commit 0bfde77 and is caught
+- The planted fault logic_dither_sign still applied to a clean copy with the modulator in and was caught
   (6 failures in 5 cases).

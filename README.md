@@ -201,7 +201,7 @@ from 40 MHz takes longer than the cold-start budget allows.
 
 ### Logic bench
 
-The logic figures come from the logic bench (benches/logic.sh) at LOGICRUN. It runs the
+The logic figures come from the logic bench (benches/logic.sh) at commit ecfd840. It runs the
 self-checking Icarus bench (benches/logic_bench.sv), which closes the loops around an event model of
 the DCO, divider and TDC written with the loop's equations (benches/logic_model.sv), the reset test
 (benches/logic_reset.sv), and a Yosys synthesis of txclk_ctrl timed by OpenSTA. The model takes one
@@ -211,13 +211,13 @@ event model, not the behavioural ngspice model and not a routed netlist.
 
 | row | figure | value | limit |
 |---|---|---|---|
-| logic_bench | logic.failures | FAILURES | at most 0 |
-| logic_cases | logic.cases | CASES | at least 6 |
+| logic_bench | logic.failures | 0 | at most 0 |
+| logic_cases | logic.cases | 240 | at least 6 |
 | logic_calfail | logic.calfail_flagged | 1 | at least 1 |
 | logic_reset | logic.reset_unknowns | 0 | at most 0 |
 | monitor_accuracy | logic.monitor_error_pct | 0.0079 % | at most 0.1 % |
 | monitor_ref_loss | logic.ref_loss_cycles | 10 div64 cycles | at most 16 |
-| logic_setup (project row) | logic.setup_slack_ns | SLACK ns | at least 0 |
+| logic_setup (project row) | logic.setup_slack_ns | +1.636 ns | at least 0 |
 
 The setup slack is that of the synthesised netlist on the kit's slow Liberty (1.08 V, 125 °C) with a
 5 % late derate and ideal clocks, clk_ref2 at 12.8 ns, div32 at 5.5 ns and div64 at 11 ns (the
@@ -226,7 +226,7 @@ register bus on each side. The routed figure at the slow and fast corners comes 
 
 | cases | what they check |
 |---|---|
-| cold_* (6) | cold start at the tt, ss_hot and ff_cold parameter sets and with the divider's restart latency from 0 to 1.4 ns: COLDTIMES at the three parameter sets |
+| cold_* (6) | cold start from reset at the tt, ss_hot and ff_cold parameter sets (lock at 13.92, 15.33 and 14.69 µs) and with the divider's restart latency from 0 to 1.4 ns |
 | trim_* (5), s4_* (2) | trimmed G within 15 % at G = 0.05, 0.13 and 0.26 with half an LSB of code residue, trim_fail at 0.02 and 0.5, a one-LSB residue at G = 0.26 and 0.13 |
 | r3_* (192) | 16 start phases × ±10, ±25 and ±40 MHz × G = 0.05 and 0.26: every case locks |
 | r4_* (5), dco_stop_in_lock | a carry with the target inside it, band-edge moves up and down, a second move and a dead DCO raising cal_fail, a DCO stopped in lock |
@@ -241,6 +241,12 @@ Every case also checks the rules that hold throughout: div_restart lasts one T_s
 under it reaches the filter, each band-search window has its length, the codes, enables, restart and
 dither change only on the clk_ref2 fall, and mon_ref_lost clears only after the clk_ref2 domain has
 dropped lock.
+
+The logic's planted fault (tests/faults/logic_dither_sign.patch) takes the dither level off the
+reading where the decode must add it back, since a level delays div64 and shortens a lead. signoff
+applies it to a copy and reruns the logic bench, which must then fail. A copy of commit ecfd840
+patched by hand failed 10 checks in 6 cases (t1_dither_plus, t1_dither_minus, t1_dither_near,
+s4_residue_1lsb_g013, r4_band_edge_move, cold_ss_hot_restart_late).
 
 ## Open items
 

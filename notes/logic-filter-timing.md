@@ -25,6 +25,7 @@ The logic bench now makes this check itself (benches/logic_synth.tcl, logic_timi
 logic.sdc). It maps the gates for delay and buffers and sizes them as the stock flow's speed script
 does, and gives each asynchronous reset net a sg13g2_buf_16, because unbuffered the release of the
 clk_ref2 domain's 688 flops took 17 ns and showed as a false recovery failure of −8.6 ns. With the
-register block's write error and gain clamp in, the worst setup slack is +1.746 ns (reg_rdata to
-the register bus under its 3 ns budget), +2.54 ns for the filter's first stage, +1.79 ns in the div64
-monitor, recovery +4.78 ns and hold +0.29 ns (logic bench at commit ecc16c4).
+register block's write error and gain clamp and the trim's shorter gain division in, the worst setup
+slack is +1.636 ns (reg_rdata to the register bus under its 3 ns budget), +2.57 ns flop to flop in
+the clk_ref2 domain, +2.19 ns in the div64 monitor and +3.19 ns in the div32 counter, and recovery
++4.78 ns (logic bench at commit ecfd840).

@@ -1,5 +1,6 @@
 import glob
 import os
+import shutil
 import subprocess
 import sys
 
@@ -10,6 +11,8 @@ import loop_measure as measure  # noqa: E402
 
 ROOT = os.getcwd()
 LOGIC = os.path.join(ROOT, "build", "logic", "txclk_loop.vvp")
+# ngspice lowercases the path in sim_args, so the logic is copied beside each deck and named alone
+LOGIC_LOCAL = "txclk_loop.vvp"
 OSDI_BUILD = os.path.join(ROOT, "build", "osdi")
 COIL = os.path.join(ROOT, "spice", "coil.spice")
 
@@ -147,7 +150,7 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_logic",
         f".model to_logic adc_bridge in_low={level} in_high={level} rise_delay=1p fall_delay=1p",
         f"Alogic [{' '.join(digital_in)}] [{vector('dc', 6)} {vector('df', 8)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC}"] delay=100p  $ flop clock to output',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC_LOCAL}"] delay=100p  $ flop clock to output',
         f"Aout [{vector('dc', 6)} {vector('df', 8)}] [{vector('ac', 6)} {vector('af', 8)}] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
         "* code bits through two kit inverters, so no ideal source drives the bank",
@@ -214,6 +217,8 @@ def simulate(jobs, folder):
             text = handle.read()
         if code != 0 or "aborted" in text or "Timestep too small" in text:
             fail(f"simulation {name} failed (exit {code}); see {folder}/{name}.log")
+        if "mismatched XSPICE/co-simulator" in text or "Unable to open input file" in text:
+            fail(f"simulation {name} ran without the logic; see {folder}/{name}.log")
         path = os.path.join(folder, f"{name}.txt")
         if not os.path.isfile(path):
             fail(f"simulation {name} wrote no data")
@@ -386,6 +391,7 @@ def main():
     header, netlist, folder, vdd, corner = environment()
     os.makedirs(folder, exist_ok=True)
     write_spiceinit(folder)
+    shutil.copy(LOGIC, os.path.join(folder, LOGIC_LOCAL))
 
     # PRESET AND FREE RUNS
     parity, delay = reference_phase(header, netlist, folder, vdd)

@@ -3,7 +3,7 @@ RTL := $(wildcard rtl/*.sv)
 LOGIC := build/logic/txclk_loop.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test check loop logic clean
+.PHONY: all test check loop logic crossings clean
 
 all: $(OSDI) $(LOGIC)
 
@@ -27,6 +27,16 @@ loop: all
 
 logic:
 	SIGNOFF_DIR=build/runs/logic bash benches/logic.sh
+
+# The block decks at the two crossings of the specification's range, outside CI: the output buffer at
+# 0.8 and 0.6 V peak differential, the divider at both ends of its input range at 0.6 V and at 5.8 GHz
+# with 0.8 V. Every case runs, and any failure fails the target.
+crossings:
+	status=0; for corner in ss_cold ff_hot; do \
+	    for amp in 0.4 0.3; do benches/run_block.sh outbuf $$corner amp=$$amp || status=1; done; \
+	    for fin in 4.3e9 5.8e9; do benches/run_block.sh divider $$corner fin=$$fin amp=0.6 || status=1; done; \
+	    benches/run_block.sh divider $$corner fin=5.8e9 amp=0.8 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,36 +1,93 @@
 import math
+import pathlib
+import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bench  # noqa: E402
 
-def frequency_from_crossings(time, signal, t_start=0.0):
+
+def window_frequency(time, signal, t_start=0.0):
     """Mean frequency of the rising zero crossings of signal after t_start, in Hz."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 3:
-        raise ValueError("waveform missing or of unequal lengths")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("waveform holds non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    if time.shape != signal.shape:
+        raise ValueError("waveform of unequal lengths")
     keep = time >= t_start
-    time, signal = time[keep], signal[keep]
-    rising = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    if rising.size < 3:
-        raise ValueError("fewer than three rising crossings")
-    t0, t1 = time[rising], time[rising + 1]
-    v0, v1 = signal[rising], signal[rising + 1]
-    crossings = t0 - v0 * (t1 - t0) / (v1 - v0)
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return bench.frequency(bench.crossings(time[keep], signal[keep], 0.0))
 
 
 def period_drift(time, signal, t_start=0.0):
     """Relative change of the mean period between the first and second half of the window."""
     time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
     middle = 0.5 * (max(t_start, time[0]) + time[-1])
-    first = frequency_from_crossings(time[time <= middle], np.asarray(signal)[time <= middle], t_start)
-    second = frequency_from_crossings(time[time >= middle], np.asarray(signal)[time >= middle])
+    first = window_frequency(time[time <= middle], signal[time <= middle], t_start)
+    second = window_frequency(time[time >= middle], signal[time >= middle])
     return first / second - 1.0
+
+
+def true_period_drift(time, signal, t_start=0.0):
+    """period_drift with each half's frequency corrected for trap from its own time steps. A pause
+    in the run restarts it with small steps, whose smaller trap error would read as drift."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    middle = 0.5 * (max(t_start, time[0]) + time[-1])
+    first, second = (time >= t_start) & (time <= middle), time >= middle
+    frequencies = [trap_true_frequency(window_frequency(time[part], signal[part]), np.diff(time[part]))
+                   for part in (first, second)]
+    return frequencies[0] / frequencies[1] - 1.0
+
+
+def true_frequency(time, signal, t_start, t_stop):
+    """window_frequency between t_start and t_stop, corrected for trap from the window's own steps.
+    The waveform must cover the whole window."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise ValueError("waveform of unequal lengths")
+    if not time[0] <= t_start < t_stop <= time[-1]:
+        raise ValueError(f"waveform from {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns does not cover "
+                         f"{t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns")
+    part = (time >= t_start) & (time <= t_stop)
+    return trap_true_frequency(window_frequency(time[part], signal[part]), np.diff(time[part]))
+
+
+def largest_drift(time, signal, t_from, span, t_read):
+    """Largest relative departure from the reading (t_read to the end) of the frequency over any
+    span-long window from t_from on, the windows stepped by half a span; signed, positive where
+    the oscillator runs fast. Every frequency is corrected for trap."""
+    time = np.asarray(time, dtype=float)
+    final = true_frequency(time, signal, t_read, time[-1])
+    starts = np.arange(t_from, time[-1], span / 2)
+    starts = starts[starts + span <= time[-1]]
+    if not starts.size:
+        raise ValueError(f"waveform ends before {(t_from + span) * 1e9:.2f} ns")
+    return max((true_frequency(time, signal, start, start + span) / final - 1.0 for start in starts), key=abs)
+
+
+def trap_true_frequency(frequency, steps, count=60):
+    """Frequency of the circuit whose trap simulation at these time steps oscillated at frequency.
+
+    Per step trap advances a resonance's phase by 2 atan(w h / 2) instead of w h, so the run is
+    slow by about (w h)^2 / 12; the true w makes the phases of the steps add up to the measured one."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise ValueError("time steps missing or not positive")
+    if not frequency > 0:
+        raise ValueError("frequency must be positive")
+    measured = 2 * math.pi * frequency * steps.sum()
+    low, high = 2 * math.pi * frequency, 4 * math.pi * frequency
+    if 2 * np.arctan(high * steps / 2).sum() < measured:
+        raise ValueError("time step too coarse for the frequency")
+    for _ in range(count):
+        middle = 0.5 * (low + high)
+        if 2 * np.arctan(middle * steps / 2).sum() < measured:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) / (2 * math.pi)
 
 
 def large_signal_points(amplitude, count=8):

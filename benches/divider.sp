@@ -1,25 +1,34 @@
-divider bench: counts, duty, supply current and input capacitance
+divider bench: counts, duty, power and input capacitance on the bias block's current
 * Run with benches/run_block.sh divider CORNER fin=FIN_HZ amp=AMP_V; it writes header.spice, cells.spice and
 * stimulus.spice (.param fin, amp) next to a copy of this deck.
 .include header.spice
 .include cells.spice
+.include bias.spice
 .include stimulus.spice
 .options method=trap
 * The TSPC nodes float at DC; without a shunt the operating point can fail at ss and -40 C.
 .options rshunt=1e12
+.param rsrc=140
 .param tstop={8n + 200/fin}
 
-* SUPPLY AND BIAS
+* SUPPLIES
+* The bias block has its own supply, so vdd carries the divider alone.
 Vdd vdd 0 {vdd}
+Vddb vddb 0 {vdd}
 Ven en 0 {vdd}
-Ib vdd ib 50u
+
+* BIAS
+Xbias en ib_dco ib_div ib_buf vddb 0 bias
+Vib ib_div ib 0
+XLdco ib_dco ib_dco 0 0 sg13_lv_nmos w=8u l=0.3u ng=4  ; the DCO's mirror diode
+XLbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.25u ng=2  ; the output buffer's mirror diode
 
 * TANK-LIKE INPUT
-* amp is the differential peak; 50 ohm a side stands for the tank's source impedance.
+* amp is the differential peak; rsrc is half the tank's parallel resistance at Q = 10.
 Vsp sp 0 SIN(0.6 {amp/2} {fin})
 Vsn sn 0 SIN(0.6 {-amp/2} {fin})
-Rsp sp inp 50
-Rsn sn inn 50
+Rsp sp inp {rsrc}
+Rsn sn inn {rsrc}
 
 * DIVIDER AND LOADS
 Xdiv inp inn ib en div32 div64 vdd 0 divider
@@ -30,12 +39,12 @@ Xff64 q64 q64n div64 q64n vdd vdd 0 sg13g2_dfrbp_1
 
 * INPUT CURRENT PROJECTIONS
 * Fundamentals of each input's current and voltage, for the input capacitance
-Bic ic 0 V=(v(sp)-v(inp))/50*cos(2*pi*fin*time)
-Bis is 0 V=(v(sp)-v(inp))/50*sin(2*pi*fin*time)
+Bic ic 0 V=(v(sp)-v(inp))/rsrc*cos(2*pi*fin*time)
+Bis is 0 V=(v(sp)-v(inp))/rsrc*sin(2*pi*fin*time)
 Bvc vc 0 V=(v(inp)-0.6)*cos(2*pi*fin*time)
 Bvs vs 0 V=(v(inp)-0.6)*sin(2*pi*fin*time)
-Bicn icn 0 V=(v(sn)-v(inn))/50*cos(2*pi*fin*time)
-Bisn isn 0 V=(v(sn)-v(inn))/50*sin(2*pi*fin*time)
+Bicn icn 0 V=(v(sn)-v(inn))/rsrc*cos(2*pi*fin*time)
+Bisn isn 0 V=(v(sn)-v(inn))/rsrc*sin(2*pi*fin*time)
 Bvcn vcn 0 V=(v(inn)-0.6)*cos(2*pi*fin*time)
 Bvsn vsn 0 V=(v(inn)-0.6)*sin(2*pi*fin*time)
 
@@ -86,8 +95,9 @@ let p32[3] = (r32e - r32d)*fin
 let duty64 = 100*(f64a - r64a)/(r64b - r64a)
 let duty32 = 100*(f32a - r32a)/(r32b - r32a)
 
-* supply and input over two exact div64 periods
+* supply, bias current and input over two exact div64 periods
 meas tran iavg avg i(vdd) from=r64a to=r64c
+meas tran iib avg i(vib) from=r64a to=r64c
 meas tran aic integ v(ic) from=r64a to=r64c
 meas tran ais integ v(is) from=r64a to=r64c
 meas tran avc integ v(vc) from=r64a to=r64c
@@ -103,7 +113,8 @@ let p64min = vecmin(p64)
 let p64max = vecmax(p64)
 let p32min = vecmin(p32)
 let p32max = vecmax(p32)
-let pmw = -iavg*mean(v(vdd))*1e3
+let pmw = (-iavg + iib)*mean(v(vdd))*1e3
+let ib_ua = iib*1e6
 let cinp_ff = cinp*1e15
 let cinn_ff = cinn*1e15
 echo "p64min = $&p64min"
@@ -113,10 +124,19 @@ echo "p32max = $&p32max"
 echo "duty32 = $&duty32"
 echo "duty64 = $&duty64"
 echo "pmw = $&pmw"
+echo "ib_ua = $&ib_ua"
 echo "cinp_ff = $&cinp_ff"
 echo "cinn_ff = $&cinn_ff"
 if ( p64min < 63.75 ) or ( p64max > 64.25 ) or ( p32min < 31.75 ) or ( p32max > 32.25 )
   echo "FAIL: wrong division ratio"
+  quit 2
+end
+if ( duty32 < 45 ) or ( duty32 > 55 ) or ( duty64 < 45 ) or ( duty64 > 55 )
+  echo "FAIL: duty cycle outside 45 to 55 %"
+  quit 2
+end
+if ( cinp_ff > 15 ) or ( cinn_ff > 15 ) or ( pmw > 3 )
+  echo "FAIL: input capacitance or power over budget"
   quit 2
 end
 quit 0

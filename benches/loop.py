@@ -97,7 +97,7 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
         "",
         "* OSCILLATOR, DIVIDER, OUTPUT BUFFER",
         "Xdco lp ln ib_dco " + " ".join(BITS_C + BITS_F) + " vdd vdd 0 dco_core",
-        "Xcoil lp ln coil l=0.9n q=10",
+        "Xcoil lp ln 0 coil l=0.9n q=10",
         "Xdiv lp ln ib_div vdd div32 div64 vdd 0 divider",
         "Xbuf lp ln ib_buf vdd clk_p clk_n vdd 0 outbuf",
         "Cload_p clk_p 0 50f",

@@ -1,7 +1,9 @@
 #!/bin/sh
 # Runs a designer deck benches/BLOCK.sp at one corner: benches/run_block.sh BLOCK CORNER [NAME=VALUE ...]
 # CORNER: tt ss_hot ff_cold ss_cold ff_hot (the last two are the crossings). Each NAME=VALUE becomes a
-# .param in stimulus.spice (the divider deck takes fin and amp). Output in build/bench/BLOCK-CORNER[-VALUES].
+# .param in stimulus.spice (the divider deck takes fin and amp, the output buffer's amp). Every
+# spice/CELL.spice is copied beside the deck, so a deck can include a neighbouring block by name
+# (.include bias.spice). Output in build/bench/BLOCK-CORNER[-VALUES].
 set -eu
 cd "$(dirname "$0")/.."
 block=${1:?usage: benches/run_block.sh BLOCK CORNER [NAME=VALUE ...]}
@@ -40,7 +42,8 @@ cat > "$run/header.spice" <<HEADER
 .param vdd=$vdd
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 HEADER
-cat "spice/$block.spice" > "$run/cells.spice"
+cp spice/*.spice "$run/"
+cp "spice/$block.spice" "$run/cells.spice"
 : > "$run/stimulus.spice"
 for setting in "$@"; do echo ".param $setting" >> "$run/stimulus.spice"; done
 

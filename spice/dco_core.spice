@@ -2,21 +2,77 @@
 .subckt dco_core lp ln ib c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 en vdd vss
 
 * TAIL MIRROR
+* The tail gate hangs on the mirror diode alone: a switch in the line made it a 10 ns node.
 XMib ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4    ; mirror unit: 100 uA at low Vov
-XMpass_n ib en gfilt vss sg13_lv_nmos w=1u l=0.13u    ; gate switch, on with en
-XMpass_p ib en_b gfilt vdd sg13_lv_pmos w=1u l=0.13u    ; gate switch, on with en
-XRfilt gfilt gtail vss rppd w=1u l=3.6u    ; 1 kohm: with Cfilt a 2 ns pole, short restart
-XCfilt gtail vss cap_cmim w=25u l=25u    ; 0.94 pF: holds the tail gate against the 2f ripple
-XMoff gtail en_b vss vss sg13_lv_nmos w=1u l=0.13u    ; tail off at en low
-XMtail tail gtail vss vss sg13_lv_nmos w=216u l=0.3u ng=108    ; 27 units: 2.7 mA, 2.3 to 2.7 mA in oscillation
+XCfilt ib vss cap_cmim w=15u l=15u    ; 0.34 pF: holds the tail gate against the 2f ripple, 0.9 ns with the diode
+XMoff ib en_b vss vss sg13_lv_nmos w=1u l=0.13u    ; tail off at en low, sinks ib_dco
+XMtail tail ib vss vss sg13_lv_nmos w=228u l=0.3u ng=114    ; 28.5 units: 2.25 to 2.86 mA at rest over the corners
 XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u    ; enable inverter
 XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u    ; enable inverter
 
+* NMOS GATE BIAS
+* The NMOS gates are AC-coupled so that the stack needs only Vsg of the PMOS and the saturation
+* voltages below it: DC-coupled, Vsg + Vgs alone is 1.32 V at ss, -40 C, where the supply is 1.14 V.
+* The tank common mode steps by 50 to 80 mV as the oscillation builds up and the coupling caps
+* carry it onto the gates, so the gate common mode must return fast: a follower drives vbn and
+* the bias resistors are small.
+XMcopy pd ib vss vss sg13_lv_nmos w=0.8u l=0.3u    ; 10 uA copy of the tail reference
+XMpd pd pd vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMpo vrep pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2    ; 20 uA: replica and level shift
+XMrep vrep vrep srep vss sg13_lv_nmos w=1.5u l=0.13u    ; pair replica near the pair's current density
+XRs srep vss vss rppd w=0.5u l=40u    ; 21 kohm: 0.2 V across the tail at 10 uA
+XMlv vshift vshift vrep vdd sg13_lv_pmos w=2u l=0.3u    ; level shift down by one Vsg, matched to XMf1
+XMlvs vshift ib vss vss sg13_lv_nmos w=0.8u l=0.3u    ; 10 uA
+XRg vshift vgate vss rhigh w=0.5u l=184u    ; 500 kohm: with XCg a 1 us pole keeps the replica's noise off the gates
+XCg vgate vss cap_cmim w=36u l=36u    ; 2.0 pF
+XMf1 fold vgate vbn vdd sg13_lv_pmos w=2u l=0.3u    ; follower: vbn = vgate + Vsg = vrep
+XMfb fold ib vss vss sg13_lv_nmos w=0.8u l=0.3u    ; 10 uA, as XMlvs so that the two shifts cancel
+XMf2 vbn fold vss vss sg13_lv_nmos w=2u l=0.3u    ; shunt of the flipped follower, about 130 ohm at vbn
+XMfs vbn pd vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3    ; 30 uA: XMf1 and the shunt
+XRb1 gn1 vbn vss rppd w=0.5u l=0.95u    ; 0.5 kohm: gate common mode returns in about 0.7 ns, costs 4 % of start-up gain
+XRb2 gn2 vbn vss rppd w=0.5u l=0.95u
+XCc1 ln gn1 cap_cmim w=26u l=26u    ; 1.0 pF, 0.8 of the tank swing on the gate
+XCc2 lp gn2 cap_cmim w=26u l=26u
+Cw_gn1 gn1 vss 10f    ; wire and bottom plate estimate
+Cw_gn2 gn2 vss 10f    ; wire and bottom plate estimate
+
 * CROSS-COUPLED PAIR
-XMn1 lp ln tail vss sg13_lv_nmos w=192u l=0.13u ng=96    ; W 192u: weak inversion, start-up gain 2.2 at ss_hot, Q=10
-XMn2 ln lp tail vss sg13_lv_nmos w=192u l=0.13u ng=96    ; matched to XMn1
-XMp1 lp ln vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32    ; W 64u: sets tank common mode, 0.63 V at tt
-XMp2 ln lp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32    ; matched to XMp1
+XMn1 lp gn1 tail vss sg13_lv_nmos w=128u l=0.13u ng=64    ; W 128u: start-up gain 2.04 at ss_hot, Q = 10, all bits 0
+XMn2 ln gn2 tail vss sg13_lv_nmos w=128u l=0.13u ng=64    ; matched to XMn1
+XMp1 lp ln top top sg13_lv_pmos w=128u l=0.13u ng=64    ; W 128u: gain at the hot corners, common mode up at 1.14 V
+XMp2 ln lp top top sg13_lv_pmos w=128u l=0.13u ng=64    ; matched to XMp1
+
+* COMMON-MODE LIMIT
+* The tank common mode is held at or below about vdd - 0.66 V, so it tracks the supply: the on-state
+* varactors see their bit lines at vdd.
+XMtop top gtop vdd vdd sg13_lv_pmos w=100u l=0.13u ng=50    ; 50 mV drop when fully on
+XCtop top vss cap_cmim w=40u l=40u    ; 2.4 pF: the pair's 2f current returns here
+XRs1 lp cms vss rhigh w=0.5u l=4.4u    ; 12 kohm pair: common-mode sense, 1 % of the tank loss
+XRs2 ln cms vss rhigh w=0.5u l=4.4u
+XRk vdd vref vss rppd w=0.5u l=124u    ; 64 kohm at 10 uA: vdd - 0.64 V
+XMk vref ib vss vss sg13_lv_nmos w=0.8u l=0.3u    ; 10 uA copy of the tail reference
+XRf vref vtarget vss rhigh w=0.5u l=368u    ; 1 Mohm: a 1 us pole keeps XMk's noise off the tank
+XCf vtarget vdd cap_cmim w=25.8u l=25.8u    ; 1.0 pF to vdd, so that the target follows a supply step at once
+XMa da cms ot vss sg13_lv_nmos w=16u l=0.3u ng=8    ; wide: low Vgs, so that gtop reaches the header's full-on level at 1.14 V
+XMb gtop vtarget ot vss sg13_lv_nmos w=16u l=0.3u ng=8
+XMla da da vdd vdd sg13_lv_pmos w=1u l=0.13u    ; short loads: low gain, the loop rings with L 0.3 um and a wide pair
+XMlb gtop da vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRo gtop da vss rppd w=0.5u l=38u    ; 20 kohm across the amplifier output: damps the loop, 20 to 40 mV of offset
+XMot ot ib vss vss sg13_lv_nmos w=4u l=0.3u    ; 50 uA tail, off with the core
+XMoff_top gtop en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; limit device off at en low
+
+* FILTER RELEASE
+* Both filter resistors are shorted from en low until the tail reference has run for about 0.7 us,
+* so that the filtered targets start settled: vtarget within 0.4 mV at 1 us after en at tt.
+* The reference switch is a PMOS in its own well tied to vref: at 0.56 V neither an NMOS with
+* its gate at vdd nor a PMOS with its well at vdd conducts enough to charge XCf in time.
+XMhp hold en vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; hold at vdd while en is low
+XMhn hold ib vss vss sg13_lv_nmos w=0.3u l=6u    ; about 0.2 uA once the tail reference runs
+XChold hold vss cap_cmim w=22u l=22u    ; 0.73 pF
+XMhi_p hold_b hold vdd vdd sg13_lv_pmos w=0.3u l=0.13u    ; hold inverted for the PMOS switch
+XMhi_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMsr vref hold_b vtarget vref sg13_lv_pmos w=0.5u l=0.13u    ; shorts XRf while hold is high, small for little charge
+XMsg vshift hold vgate vss sg13_lv_nmos w=0.3u l=0.13u    ; shorts XRg while hold is high
 
 * TANK WIRES
 Cw_lp lp vss 50f    ; wire estimate

@@ -5,13 +5,24 @@
 XMen_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; about 5 fF of switch gates
 XMen_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* TAIL MIRROR
-XMd ib ib vss vss sg13_lv_nmos w=2u l=0.25u ng=1  ; unit diode, 50 uA at 0.55 to 0.6 V
-XMpass_n ib en nb vss sg13_lv_nmos w=2u l=0.13u ng=1  ; gate line switch, low resistance at ss -40 C where both halves are weak
-XMpass_p ib enb nb vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* TAIL REGULATION
+* ib spreads from 32 uA at ss -40 C to 85 uA at ff 125 C, so the tails are not mirrored from it. A tenth
+* scale replica of the first stage at its balance point sets the tail gate line nb, so that the first
+* stage carries about 0.8 mA at every corner. ib only biases the amplifier that closes this loop.
+XMd ib ib vss vss sg13_lv_nmos w=4u l=0.25u ng=2  ; unit diode, 50 uA
+XMa_t amp_tail ib amp_switch vss sg13_lv_nmos w=2u l=0.25u ng=1  ; half a unit: 16 to 43 uA
+XMa_sw amp_switch en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMa_x amp_mirror replica amp_tail vss sg13_lv_nmos w=2u l=0.5u ng=1
+XMa_q nb vref amp_tail vss sg13_lv_nmos w=2u l=0.5u ng=1  ; nb rises while the replica drop is short of 0.4 vdd
+XMa_ld amp_mirror amp_mirror amp_supply vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMa_lo nb amp_mirror amp_supply vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XMa_ps amp_supply enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1  ; both switches open when off, because the inputs then sit at vdd and would pass current into nb
+XMr_t replica_tail nb vss vss sg13_lv_nmos w=8u l=0.25u ng=4  ; 2 units: a tenth of the first tail
+XMr_p replica vb replica_tail vss sg13_lv_nmos w=0.8u l=0.13u ng=1  ; a tenth of the first pair, gate at its bias
+XRr replica vdd vss rppd w=1u l=25.7u  ; 11.4 first-stage loads: 0.4 vdd here is 0.35 vdd of swing, and the amplifier's inputs sit near 0.6 vdd
 XCnb nb vss cap_cmim w=5u l=5u  ; 38 fF against kickback from the tails
-XMoff_nb nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; tail gates to vss when off
-XMt tail nb vss vss sg13_lv_nmos w=40u l=0.25u ng=20  ; 20 units: 1.0 mA
+XMoff_nb nb enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; tail gates to vss when off
+XMt tail nb vss vss sg13_lv_nmos w=80u l=0.25u ng=40  ; 20 units: 0.8 mA
 
 * INPUT COUPLING
 * The tank's 0.6 V common mode leaves the tail no headroom at ss_hot, so the pair gates are biased apart.
@@ -19,26 +30,27 @@ XCi_p inp gp cap_cmim w=6.3u l=6.3u  ; 60 fF in series with the gate: 12 fF on t
 XCi_n inn gn cap_cmim w=6.3u l=6.3u
 XRi_p gp vb vss rhigh w=0.5u l=31u  ; 100 kohm: 26 MHz high-pass
 XRi_n gn vb vss rhigh w=0.5u l=31u
-XRv_t vdd vb vss rhigh w=0.5u l=28u  ; gates at 0.7 vdd, 4 uA
-XRv_b vb vbb vss rhigh w=0.5u l=68u
+XRv_t vdd vb vss rhigh w=0.5u l=20u  ; gates at 0.78 vdd, 4 uA: headroom for the pair at ss -40 C
+XRv_m vb vref vss rhigh w=0.5u l=16.4u  ; regulation reference at 0.6 vdd
+XRv_b vref vbb vss rhigh w=0.5u l=54.6u
 XMv_sw vbb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; no current when off
 
 * FIRST CML STAGE
-XMip cn gp tail vss sg13_lv_nmos w=4u l=0.13u ng=2  ; switches 1 mA at 0.8 V peak differential
+XMip cn gp tail vss sg13_lv_nmos w=4u l=0.13u ng=2  ; switches 0.8 mA at 0.6 V peak differential
 XMin cp gn tail vss sg13_lv_nmos w=4u l=0.13u ng=2
-XRp cp vdd vss rppd w=1u l=2.0u  ; 600 ohm: 0.6 V swing, common mode high enough for the second pair
+XRp cp vdd vss rppd w=1u l=2.0u  ; 600 ohm: common mode high enough for the second pair
 XRn cn vdd vss rppd w=1u l=2.0u
 
 * SECOND CML STAGE
-XMt2 tail2 nb vss vss sg13_lv_nmos w=64u l=0.25u ng=32  ; 32 units: 1.6 mA
-XMq_p qn cp tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4  ; full switching at ss_hot
-XMq_n qp cn tail2 vss sg13_lv_nmos w=8u l=0.13u ng=4
-XRq_p qn vdd vss rppd w=1u l=1.4u  ; 450 ohm: 16 ps with the next stage's load
-XRq_n qp vdd vss rppd w=1u l=1.4u
+XMt2 tail2 nb vss vss sg13_lv_nmos w=128u l=0.25u ng=64  ; 32 units in triode: 1.4 mA at tt and ff, 1.8 at ss_hot, 2.4 at ss -40 C
+XMq_p qn cp tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8  ; wide for a low Vgs at ss -40 C
+XMq_n qp cn tail2 vss sg13_lv_nmos w=16u l=0.13u ng=8
+XRq_p qn vdd vss rppd w=1u l=1.7u  ; 550 ohm: 20 ps with the next stage's load
+XRq_n qp vdd vss rppd w=1u l=1.7u
 
 * AC-COUPLED SELF-BIASED INVERTERS
-XCp qn ap cap_cmim w=6.3u l=6.3u  ; 60 fF, 4 times the inverter input
-XCn qp an cap_cmim w=6.3u l=6.3u
+XCp qn ap cap_cmim w=8.2u l=8.2u  ; 100 fF: little division against the inverter input
+XCn qp an cap_cmim w=8.2u l=8.2u
 XM1p_p p1 ap vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3  ; 3 units of N 1u P 2u, fanout 1 for gain at ss_hot
 XM1p_n p1 ap vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 XM1n_p n1 an vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
@@ -108,7 +120,7 @@ XRref_t vdd ref vss rhigh w=0.5u l=62u  ; 200 kohm pair: vdd/2, 3 uA
 XRref_b ref rb vss rhigh w=0.5u l=62u
 XMref_sw rb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; no current when off
 
-XMtp otp nb vss vss sg13_lv_nmos w=0.8u l=1u ng=1  ; 5 uA tail
+XMtp otp nb vss vss sg13_lv_nmos w=1.6u l=1u ng=1  ; 5 uA tail
 XMap_d dp ref otp vss sg13_lv_nmos w=2u l=0.5u ng=1  ; weak inversion at vdd/2
 XMap_o bp fp otp vss sg13_lv_nmos w=2u l=0.5u ng=1  ; bp falls when clk_p is high too long
 XMlp_d dp dp vdd vdd sg13_lv_pmos w=1u l=1u ng=1
@@ -118,7 +130,7 @@ XRz_p bp zp vss rhigh w=0.5u l=10u  ; 33 kohm: zero at 5 MHz damps the loop
 XMtrim_pn a3p bp vss vss sg13_lv_nmos w=0.15u l=2u ng=1  ; trim current of a few uA, 2.5 fF on a3p
 XMtrim_pp a3p bp vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1
 
-XMtn otn nb vss vss sg13_lv_nmos w=0.8u l=1u ng=1
+XMtn otn nb vss vss sg13_lv_nmos w=1.6u l=1u ng=1
 XMan_d dn ref otn vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMan_o bn fn otn vss sg13_lv_nmos w=2u l=0.5u ng=1
 XMln_d dn dn vdd vdd sg13_lv_pmos w=1u l=1u ng=1

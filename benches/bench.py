@@ -1,0 +1,185 @@
+import concurrent.futures
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+FAILED = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|simulation interrupted).*$")
+NAME = pathlib.Path(sys.argv[0]).stem
+
+
+def log(message):
+    print(f"{NAME}: {message}", file=sys.stderr, flush=True)
+
+
+def fail(message):
+    log(message)
+    sys.exit(1)
+
+
+@dataclass
+class Environment:
+    header: str
+    netlist: str
+    folder: pathlib.Path
+    vdd: float
+    corner: str
+    temp: float
+    seed: str
+
+
+# ENVIRONMENT
+def environment(needs=()):
+    """The sign-off's header, netlist and run folder, with a .spiceinit written there."""
+    missing = [n for n in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(n)]
+    if missing:
+        fail("environment variable missing: " + ", ".join(missing))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    for path in (header, netlist, *needs):
+        if not pathlib.Path(path).is_file():
+            fail(f"file missing: {path}")
+    vdd = _number("SIGNOFF_VDD")
+    if vdd is None:
+        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.M)
+        if not match:
+            fail("supply voltage not found in SIGNOFF_VDD or the header")
+        vdd = float(match.group(1))
+    temp = _number("SIGNOFF_TEMP")
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    return Environment(header, netlist, folder, vdd, os.environ.get("SIGNOFF_CORNER", "tt"),
+                       27.0 if temp is None else temp, os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def _number(name):
+    text = os.environ.get(name, "").strip()
+    if not text:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"{name} is not a number: {text}")
+
+
+def write_spiceinit(folder):
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    paths = [pdk / name for name in KIT_OSDI]
+    for path in paths:
+        if not path.is_file():
+            fail(f"OSDI model missing: {path}")
+    lines = SPICEINIT + [f"osdi {path}" for path in paths]
+    pathlib.Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# RUNNING
+def run_deck(folder, name, text, timeout=None, allow=()):
+    """Run one deck in folder with ngspice; returns its output. Any ngspice error fails the bench,
+    except on lines matching one of the regular expressions in allow (a deck's own stop, say)."""
+    folder = pathlib.Path(folder)
+    (folder / f"{name}.cir").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        fail(f"ngspice run {name} timed out after {timeout} s")
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    _check(folder, name, output, result.returncode, allow)
+    return output
+
+
+def _check(folder, name, output, returncode, allow):
+    checked = output
+    for pattern in allow:
+        checked = re.sub(rf"(?m)^.*(?:{pattern}).*$", "", checked)
+    bad = FAILED.search(checked)
+    if returncode != 0 or bad:
+        reason = bad.group(0).strip() if bad else f"exit {returncode}"
+        fail(f"ngspice run {name} failed ({reason}); see {folder / (name + '.log')}")
+
+
+def run_decks(folder, jobs, parallel=2, allow=()):
+    """Run (name, text) decks, parallel at a time; returns {name: output}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {name: pool.submit(run_deck, folder, name, text, None, allow) for name, text in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# OUTPUT
+def printed(output, name):
+    """Every value that ngspice printed as 'name = value'."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", output)
+    if not found:
+        fail(f"value {name} missing from ngspice output")
+    try:
+        return [float(v) for v in found]
+    except ValueError:
+        fail(f"value {name} is not a number: {found}")
+
+
+def waveforms(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time and each name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        fail(f"waveform missing: {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        fail(f"waveform garbled: {path} ({error})")
+    if data.shape[1] != len(names) + 1 or data.shape[0] < 10:
+        fail(f"waveform garbled: {path} has {data.shape} for {len(names)} signals")
+    waves = {"time": data[:, 0]}
+    waves.update({name: data[:, k + 1] for k, name in enumerate(names)})
+    return waves
+
+
+# EDGES
+def _checked(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise ValueError("waveform needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("waveform time does not increase")
+    return time, values
+
+
+def crossings(time, values, level, rising=True):
+    """Interpolated times where the waveform passes level in one direction (a sample exactly at
+    level counts as below it, so a rising and a falling crossing never share a sample)."""
+    time, values = _checked(time, values)
+    above = values > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges):
+    """Mean frequency of same-direction edge times (least-squares slope of time against count)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise ValueError("fewer than three edges for a frequency")
+    slope = np.polyfit(np.arange(edges.size), edges, 1)[0]
+    if slope <= 0:
+        raise ValueError("edges do not increase")
+    return 1.0 / slope

@@ -64,13 +64,18 @@ preset code, then two closed runs of ten reference cycles start from one preset 
 error of +4 and −4 TDC steps. The correction is half the change of their difference, which cancels
 the drift that both runs share.
 
-![Lock transient on transistors at tt](docs/lock_transient.png)
+![Lock transient on transistors at tt](doc/lock_transient.png)
 
 The plot shows the phase error of the two closed runs at tt and half their difference (schematic).
 It comes from a run of the loop bench at tt made by hand before the CI run, on the netlists and bench
 of that time, whose preset (fine 106) and correction (12.19 ps) differ a little from the CI run's.
-The DCO tuning curve is not plotted yet, because no Python on this machine has matplotlib and CI
-installs only NumPy.
+
+![DCO tuning bands](doc/dco_tuning.png)
+
+The tuning plot draws every coarse band's fine range from the table that the dco bench writes in its
+run folder (dco_table.csv, from the fitted code-to-frequency table at fine 0 and 255). It is made by
+doc/dco_tuning.py outside CI and holds tt only so far, from a dco_core netlist before its revision
+for the five corners.
 
 ## Blocks
 
@@ -257,8 +262,9 @@ come, and the loop bench on transistors still runs the first-cut decode and filt
 rather than txclk_ctrl. The loop bench finds no operating point at ff_cold, so the lock rows that
 hold at every corner are open there. At the crossings run by hand (ss at −40 °C and 1.14 V, ff at
 125 °C and 1.14 V) the DCO loses its oscillation at the bottom of its range at ss −40 °C and draws
-more than its 3 mA tail budget at ff 125 °C, and the output buffer's duty loops stop its outputs at
-ss −40 °C. Each design failure met so far has a short note with its cause and fix in notes/.
+more than its 3 mA tail budget at ff 125 °C. The output buffer and the divider pass at both
+crossings on the bias block's current (`make crossings`). Each design failure met so far has a short
+note with its cause and fix in notes/.
 
 The plan's review findings, each with its covering test and status, are in doc/design_review.rst.
 
@@ -272,12 +278,18 @@ The logic bench (about 1.5 minutes on one core):
 
     make logic
 
+The block decks at the two crossings of the specification's range (ss at −40 °C and 1.14 V, ff at
+125 °C and 1.14 V), outside CI: the output buffer at 0.8 and 0.6 V peak differential and the divider
+at 4.3 and 5.8 GHz, each on the bias block's current. A deck takes 1 to 8 minutes on one core.
+
+    make crossings
+
 The tests, as CI runs them (every configuration in signoff/, whole, then the pending list):
 
     .ci/run
 
 The tools it needs are ngspice 45 with its d_cosim code model and the Icarus shim, Icarus Verilog,
-OpenVAF, Yosys with read_slang and OpenSTA, GNU make, Python 3.11 with NumPy (installed by .ci/run into build/venv), the IHP SG13G2
+OpenVAF, Yosys with read_slang and OpenSTA, GNU make, Python 3.11 with NumPy and Matplotlib (installed by .ci/run into build/venv), the IHP SG13G2
 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. The last line of `signoff run` is
 its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
 in the pending list, signoff/pending, which gives the reason for each row and lists every part of the

@@ -1,4 +1,4 @@
-# DCO at the crossing corners: weak at ss -40 C, tail over 3 mA at ff 125 C (open)
+# DCO at the crossing corners: weak at ss -40 C, tail over 3 mA at ff 125 C
 
 ## ss, -40 C, 1.14 V
 With all bits 0 the oscillation kicked to 0.43 V peak differential decays (0.21 V after 16 ns,
@@ -14,8 +14,26 @@ Range 4.32 to 5.34 GHz, common mode 0.58 V, swing 0.91 to 1.05 V, highest node 1
 core draws 3.1 to 3.6 mA: the reference current rises with temperature and the fast NMOS tail
 no longer sits in triode, so the 27:1 mirror passes it in full. The target is 3 mA.
 
-## Status
-Not fixed. Both point at the same trade as the common-mode spread: the PMOS sets the rest
+## Redesigned core
+The NMOS gates are AC-coupled, the tail is a mirror of a current held within 101 to 113 uA over
+the five corners, and a header limits the tank common mode (see the notes on start-up headroom,
+the bias current spread and the common-mode loop). Scratch runs of dco_core, bias and coil,
+10 mV kick, Q = 10:
+
+| figure | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V |
+|---|---|---|
+| start-up gain, all bits 0 / all bits 1 (Q = 10) | 2.49 / 4.13 | 2.07 / 3.46 |
+| tail at rest (mA) | 2.25 | 2.86 |
+| dco_core in oscillation, all bits 0 (mA) | 2.38 | 2.89 |
+| all bits 0 / all bits 1 (GHz) | 4.526 / 5.506 | 4.203 / 5.379 |
+| swing, all bits 0 / all bits 1 (V peak differential) | 0.69 / 0.85 | 0.53 / 0.69 |
+| drift at 8 ns, all bits 0 (ppm) | +33 | +19 |
+
+Both crossings start with margin and keep the tail under 3 mA. The swing at the low end stays
+under 0.8 V (see the note on the DCO swing).
+
+## Status of the first cut
+Not fixed in the first cut. Both point at the same trade as the common-mode spread: the PMOS sets the rest
 current, the mirror sets the oscillating current. A wider PMOS (more rest current at
 ss -40 C) with a tail that limits at 2.7 mA at ff 125 C (a smaller mirror ratio or a
 reference without the PTAT slope) is the next step, and needs a common-mode loop to keep

@@ -15,3 +15,6 @@ Still open at this corner: with the gate line fixed the chain toggles at full sw
 loops then run a limit cycle (integrator swinging 0.4 V) that pushes the chain out of the bias window where it
 passes the clock, and the 250 ns measurement finds too few edges. The chain's gain is marginal at ss with
 1.14 V and -40 C; a weaker trim or a slower loop is the next thing to try.
+
+The gate line switch has since gone: a replica loop now drives the tail gate line, as described in
+the note "Output buffer at ss, -40 C, 1.14 V: too little CML swing for the inverter chain".

@@ -1,0 +1,67 @@
+# Output buffer at ss, -40 C, 1.14 V: too little CML swing for the inverter chain
+
+The buffer is two CML stages, three AC-coupled self-biased inverters with a duty loop on the third,
+a predriver and a driver. At ss, -40 C and 1.14 V its outputs stopped toggling. The limit cycle of
+the duty loops was a symptom. The self-biased inverters sit at their trip point with both devices
+near threshold at this corner, so their gain at 5 GHz is low and they pass the clock only with a
+large swing from the second CML stage. With less, the chain drops edges, the loop filter sees a
+level instead of a clock, the integrator winds up, and the trimmed stage flips the output now and
+then.
+
+## Cause
+Two things starved the CML stages at this corner.
+- The tails ran out of headroom. The pairs need a large Vgs at ss and -40 C, so the tail nodes sat
+  near 0.1 V and the tails left saturation.
+- The tails were mirrored from ib_buf, and the bias block's ib_buf follows its beta multiplier. It
+  gives 51 uA at tt, 61 uA at ss_hot, 48 uA at ff_cold, 32 uA at ss_cold and 85 uA at ff_hot. The
+  buffer bench fed an ideal 50 uA, so it never saw the 36 % shortfall at ss_cold, nor the 70 %
+  excess at ff_hot that would take a mirrored buffer over its 8 mW there.
+
+On the bias block, the first-cut netlist and a version with the headroom changes below (wider mirror
+unit, gate bias 0.78 vdd, 16 um second pair, 550 ohm second loads, 100 fF coupling) both stop at
+ss_cold. Each gives at most two edges an output after 250 ns, and the supply current falls to 1.49
+and 1.80 mA.
+
+## Fix
+We kept the headroom changes and stopped mirroring the tails from ib. A tenth-scale replica of the
+first stage at its balance point (two tail units, a 0.8 um device with its gate at the pair's bias,
+11.4 first-stage loads in rppd) and a five-transistor amplifier set the tail gate line nb so that
+the replica drops 0.4 vdd, against a reference taken from the gate bias divider. The replica's load
+is twice the scaled pair of loads, so that the amplifier's inputs sit near 0.6 vdd, where its NMOS
+pair keeps some drain headroom. At the operating point with the inputs balanced, the first stage
+then carries 0.77 to 0.83 mA at every corner, whatever ib_buf is. The tails work in triode, so the
+second stage's current follows its own tail voltage. It is 1.41 to 1.43 mA at tt and ff, 1.80 mA at
+ss_hot and 2.35 mA at ss_cold, which is where the chain needs it. ib now only biases the amplifier
+(16 to 43 uA). The amplifier's error is within 18 mV except at ff_hot, where its output nears its
+floor and the replica sits 35 mV low.
+
+When the buffer is off both the amplifier's tail and its supply are switched open and nb is pulled
+to vss. With only the tail switched, the amplifier's inputs, which sit at vdd when off, passed
+current from the mirror into nb: nb rose to 0.30 V and the tails drew 1.3 mA at ff_hot with en low.
+
+## Runs
+Schematic, `benches/run_block.sh outbuf CORNER` with the bias block on its own supply (the bench
+now takes ib_buf from it). Tank 0.8 V peak differential through 140 ohm a side, outputs from 250 ns
+on, about 7 minutes a run on one core. Run folders build/bench/outbuf-CORNER and outbuf-CORNER-0.3.
+The bias netlist of these runs predates the threshold reference that now feeds ib_dco. That change
+leaves ib_buf's mirror and its current as they were.
+
+| corner | tank (V peak diff.) | ib_buf (uA) | duty p, n (%) | skew (ps) | 49th rise p, n (ns) | swing (V) | power (mW) | input C (fF) | off current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.8 | 51.2 | 50.90, 51.25 | 2.1 | 259.782, 259.682 | 1.29 | 6.55 | 12.4 | 1.23 |
+| tt | 0.6 | 51.2 | 50.95, 51.35 | 2.3 | 259.785, 259.685 | 1.29 | 6.48 | 12.4 | 0.78 |
+| ss_hot | 0.8 | 60.7 | 50.25, 50.77 | 1.0 | 259.628, 259.728 | 1.13 | 5.62 | 12.1 | 1.92 |
+| ss_hot | 0.6 | 60.7 | 50.55, 50.87 | 1.4 | 259.633, 259.733 | 1.11 | 5.51 | 12.1 | 1.59 |
+| ff_cold | 0.8 | 48.4 | 50.87, 51.05 | 1.9 | 259.740, 259.640 | 1.36 | 7.84 | 12.6 | 1.00 |
+| ff_cold | 0.6 | 48.4 | 50.95, 51.05 | 2.0 | 259.743, 259.643 | 1.36 | 7.78 | 12.6 | 0.49 |
+| ss_cold | 0.8 | 32.2 | 50.02, 50.25 | 0.3 | 259.623, 259.722 | 1.21 | 6.21 | 12.4 | 0.48 |
+| ss_cold | 0.6 | 32.2 | 50.10, 50.25 | 0.4 | 259.627, 259.727 | 1.20 | 6.13 | 12.4 | 0.04 |
+| ff_hot | 0.8 | 85.2 | 51.30, 51.55 | 2.8 | 259.765, 259.665 | 1.20 | 6.56 | 12.2 | 8.13 |
+| ff_hot | 0.6 | 85.2 | 51.40, 51.61 | 3.0 | 259.768, 259.668 | 1.20 | 6.52 | 12.2 | 7.87 |
+
+The swing target went down in two steps because of power at ff_cold, the only corner at 1.26 V.
+With a replica drop of 0.4 vdd for a 0.5 vdd swing the buffer drew 9.58 mW at ff_cold (7.96 at
+ff_hot), and for a 0.4 vdd swing 8.36 mW (7.05 at ff_hot, 7.17 at tt). At 0.5 vdd the pair could not
+carry the target at ss, and nb sat at the rail there. Both toggled at every corner they were run at.
+The margin at ff_cold is now 2 %, and the next lever is the static current of the self-biased
+inverters, which bias at their trip point.

@@ -27,10 +27,12 @@ from bench import fail, log  # noqa: E402
 # Every transient starts from rest with a 10 mV kick across the tank, so each one shows start-up,
 # and is read over its last T_READ once the period moves by at most 50 ppm between the two halves
 # of that window. Each run pauses at T_STOP, checks its period in ngspice and resumes 1.5 ns at a
-# time, at most 8 times, until the drift is under 30 ppm. The drift at 8 ns is the largest
-# departure from that reading of the frequency over any 1 ns window from 8 ns on, stepped by 0.5
-# ns, so that a ringing settle counts at its peaks. T_STOP starts the reading 3 ns after 8 ns,
-# because a reading that begins at 8 ns hides up to half of a settling with a 2 ns time constant.
+# time, at most 8 times, until the drift is under 30 ppm. The oscillator starts when its envelope
+# first reaches 90 % of the final swing (1.3 to 3.7 ns after the 10 mV kick), the moment a run
+# started near full swing starts from. The drift at 8 ns is the largest departure from the reading
+# of the frequency over any 1 ns window from 8 ns after that start, stepped by 0.5 ns, so that a
+# ringing settle counts at its peaks. The drift 8 ns after the kick itself is logged beside it.
+# T_STOP lets the first of those windows end before the reading begins, or the bench fails.
 # trap runs a resonance slow by about (w h)^2 / 12 (0.13 % at 5 GHz and 4 ps), so each window is
 # corrected from its own accepted steps, and every frequency printed or handed on is the corrected
 # one. The range ends run with the coil at Q = 10 and Q = 12 and the worse of each figure is
@@ -53,7 +55,7 @@ WINDOW = (4.90e9, 5.10e9)
 TARGET = 5.000e9
 STEP = 4e-12
 SAMPLE_STEP = 8e-12
-T_STOP = 14e-9
+T_STOP = 16e-9
 T_READ = 3e-9
 EXTEND = T_READ / 2
 EXTENSIONS = 8
@@ -395,7 +397,8 @@ def rows(output, names):
 
 def transient_figures(workdir, name, terminals, vdd, gated=True, small=True):
     """Figures of one transient, read over its last T_READ. A small run started from the 10 mV kick:
-    it must grow to full swing, and its drift at DRIFT_AT is measured against the final reading.
+    it must grow to full swing, and its drift DRIFT_AT after it reaches 90 % of that swing is
+    measured against the final reading.
     Device voltages are the largest over the whole run."""
     nodes = probes(terminals)
     waves = bench.waveforms(workdir / f"{name}.txt", nodes + ["current"])
@@ -406,13 +409,6 @@ def transient_figures(workdir, name, terminals, vdd, gated=True, small=True):
     differential = lp - ln
     start = time[-1] - T_READ
     window = time >= start
-    try:
-        simulated = measure.window_frequency(time, differential, start)
-        drift = measure.true_period_drift(time, differential, start)
-        frequency = measure.true_frequency(time, differential, start, time[-1])
-        drift_at = measure.largest_drift(time, differential, DRIFT_AT, DRIFT_SPAN, start) if small else float("nan")
-    except ValueError as error:
-        fail(f"{name}: {error} (no oscillation?)")
     swing = 0.5 * (differential[window].max() - differential[window].min())
     early = (time > 0.13e-9) & (time < 0.22e-9)
     kick = float(np.abs(differential[early]).max())
@@ -420,6 +416,20 @@ def transient_figures(workdir, name, terminals, vdd, gated=True, small=True):
     grown = np.nonzero((envelope >= 0.9 * swing) & (time > 0.4e-9))[0]
     if swing < 0.2 or not grown.size or (small and kick > 0.1 * swing):
         fail(f"{name}: no start-up from the kick ({kick * 1e3:.1f} mV kick, {swing:.3f} V swing)")
+    started = float(time[grown[0]])
+    if small and started + DRIFT_AT + DRIFT_SPAN > start:
+        fail(f"{name}: the reading at {start * 1e9:.1f} ns begins before the drift's first window ends "
+             f"(started at {started * 1e9:.2f} ns)")
+    try:
+        simulated = measure.window_frequency(time, differential, start)
+        drift = measure.true_period_drift(time, differential, start)
+        frequency = measure.true_frequency(time, differential, start, time[-1])
+        drift_at = measure.largest_drift(time, differential, started + DRIFT_AT, DRIFT_SPAN, start) \
+            if small else float("nan")
+        drift_kick = measure.largest_drift(time, differential, DRIFT_AT, DRIFT_SPAN, start) \
+            if small else float("nan")
+    except ValueError as error:
+        fail(f"{name}: {error} (no oscillation?)")
     gate_channel = 0.0
     for gate, drain, source in terminals:
         for other in (drain, source):
@@ -430,15 +440,17 @@ def transient_figures(workdir, name, terminals, vdd, gated=True, small=True):
     figures = {"f": frequency, "f_sim": simulated, "drift": drift, "drift_at": drift_at,
                "cm": float(np.mean(0.5 * (lp + ln)[window])),
                "vmax": float(max(lp.max(), ln.max())),
-               "swing": float(swing), "tail_ma": float(-np.mean(current[window]) * 1e3),
-               "kick_mv": kick * 1e3, "startup_ns": float(time[grown[0]] * 1e9),
+               "swing": float(swing), "core_ma": float(-np.mean(current[window]) * 1e3),
+               "kick_mv": kick * 1e3, "startup_ns": started * 1e9,
                "pair_vgc": gate_channel, "varactor_vgc": varactor,
                "bitline_max": float(max(line.max() for line in lines)), "stop_ns": float(time[-1] * 1e9)}
     log(f"{name}: read at {time[-1] * 1e9:.1f} ns, f {frequency / 1e9:.5f} GHz (trap {simulated / 1e9:.5f}, "
         f"{(frequency / simulated - 1) * 1e6:+.0f} ppm), period drift {drift * 1e6:+.1f} ppm over the last "
-        f"{T_READ * 1e9:.1f} ns, " + (f"{drift_at * 1e6:+.1f} ppm at {DRIFT_AT * 1e9:.0f} ns, " if small else "")
+        f"{T_READ * 1e9:.1f} ns, " + (f"{drift_at * 1e6:+.1f} ppm {DRIFT_AT * 1e9:.0f} ns after the start "
+                                       f"({drift_kick * 1e6:+.1f} ppm {DRIFT_AT * 1e9:.0f} ns after the kick), "
+                                       if small else "")
         + f"cm {figures['cm']:.3f} V, "
-        f"max {figures['vmax']:.3f} V, swing {figures['swing']:.3f} V, core current {figures['tail_ma']:.3f} mA, "
+        f"max {figures['vmax']:.3f} V, swing {figures['swing']:.3f} V, core current {figures['core_ma']:.3f} mA, "
         f"kick {kick * 1e3:.1f} mV, 90 % swing at {figures['startup_ns']:.2f} ns, pair {gate_channel:.3f} V, "
         f"varactor {varactor:.3f} V, bit line {figures['bitline_max']:.3f} V")
     if gated and abs(drift) > DRIFT_LIMIT:
@@ -706,7 +718,7 @@ def nominal_run(env):
                ("swing_min_v", min(figures[name]["swing"] for name in every)),
                ("swing_max_v", max(figures[name]["swing"] for name in every)),
                ("v_max_v", max(figures[name]["vmax"] for name in every)),
-               ("tail_ma", max(figures[name]["tail_ma"] for name in every)),
+               ("core_ma", max(figures[name]["core_ma"] for name in every)),
                ("startup_gain", min(min(pair) for pair in gains.values())),
                ("startup_gain_lo", min(gains["low"])), ("startup_gain_hi", min(gains["high"])),
                ("kick_mv", max(figures[name]["kick_mv"] for name in every)),
@@ -729,7 +741,7 @@ def nominal_run(env):
                ("fine_lsb_mhz", fine_lsb / 1e6),
                ("coarse_step_mhz", (table.frequency(63, 0) - table.frequency(0, 0)) / 63 / 1e6),
                ("fine_range_mhz", 255 * fine_lsb / 1e6),
-               ("core_ma_centre", figures[reference]["tail_ma"])]
+               ("core_ma_centre", figures[reference]["core_ma"])]
     unread = [name for name, value in results if not np.isfinite(value)]
     if unread:
         fail(f"figures not measured: {', '.join(unread)}")

@@ -60,7 +60,7 @@ def main():
     axis.set_ylabel("frequency (GHz)")
     axis.set_title("DCO tuning bands, coil Q = 10 (schematic)", fontsize=10)
     axis.legend(fontsize=8, loc="upper left")
-    footer = "dco bench tables (dco_table.csv): " + ", ".join(f"{c} {f}" for c, f in runs)
+    footer = "dco bench tables (dco_table.csv) at " + ", ".join(corner for corner, _ in runs)
     if note:
         footer += "; " + note
     figure.text(0.01, 0.01, footer, fontsize=6, color="0.3")

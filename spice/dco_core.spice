@@ -6,7 +6,7 @@
 XMib ib ib vss vss sg13_lv_nmos w=8u l=0.3u ng=4    ; mirror unit: 100 uA at low Vov
 XCfilt ib vss cap_cmim w=15u l=15u    ; 0.34 pF: holds the tail gate against the 2f ripple, 0.9 ns with the diode
 XMoff ib en_b vss vss sg13_lv_nmos w=1u l=0.13u    ; tail off at en low, sinks ib_dco
-XMtail tail ib vss vss sg13_lv_nmos w=228u l=0.3u ng=114    ; 28.5 units: 2.25 to 2.86 mA at rest over the corners
+XMtail tail ib vss vss sg13_lv_nmos w=226u l=0.3u ng=113    ; 28.25 units: 2.23 to 2.84 mA at rest over the corners, whole core under 3 mA in oscillation
 XMen_n en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u    ; enable inverter
 XMen_p en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u    ; enable inverter
 

@@ -193,8 +193,8 @@ def settled_stop(chirp, tau):
 
 
 def test_settle_loop_stops_at_first_settled_check():
-    # five cycles from each half of the last 3 ns: 45 ppm at 14 ns and 25 ppm at 15.5 ns
-    stop, data = settled_stop(0.03, 2e-9)
+    # five cycles from each half of the last 3 ns: 45 ppm at T_STOP and 25 ppm 1.5 ns later
+    stop, data = settled_stop(0.03 * np.exp((dco.T_STOP - 14e-9) / 2e-9), 2e-9)
     assert abs(stop - (dco.T_STOP + dco.EXTEND)) < 0.05e-9, stop
     time, signal = data[:, 0], data[:, 1]
     assert abs(measure.period_drift(time, signal, stop - dco.T_READ)) < dco.CHECK_SHARE * dco.DRIFT_LIMIT

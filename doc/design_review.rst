@@ -95,9 +95,11 @@ First round
      - serious
      - Floating coil; tank common mode set by the pair at 0.55 to 0.65 V.
      - DCO bench prints common mode, highest node, swing and bank ratios at every corner
-     - In part. The coil floats and the highest node is 1.14, 1.05 and 1.23 V (tt, ss_hot, ff_cold);
-       the tank common mode is 0.63 and 0.55 V at tt and ss_hot but 0.73 V at ff_cold, above the
-       plan's window (dco bench, CI run at b68c3fc). Listed as dco-common-mode.
+     - In part. The coil floats, its substrate branches carry no DC, and the highest node is 1.04,
+       0.91 and 1.10 V (tt, ss_hot, ff_cold). A common-mode limit above the pair holds the tank at
+       0.60 to 0.62 V at ff_cold, inside the window, but the pair's Vsg leaves it at 0.54 to 0.56 V
+       at tt and 0.46 to 0.48 V at ss_hot. The swing at all bits 0 is 0.55 to 0.71 V, under the
+       plan's 0.8 V (dco bench, `signoff sim` at commit 4e8d380, schematic). Listed as dco-common-mode and dco-swing.
    * - R8
      - The TDC step window had no margin against the 20 ps limit at ss_hot.
      - moderate
@@ -119,8 +121,8 @@ First round
      - L 0.8 to 1.0 nH, fixed part at most 40 % of the tank, divider and buffer inputs at most
        15 fF a side.
      - DCO bench fixed-capacitance estimate and range rows at the extremes
-     - Met on the schematic: the fixed part is 36 to 39 % of the tank and the range rows hold at the
-       three corners (dco bench, CI run at b68c3fc).
+     - Met on the schematic: the fixed part is 36 to 38 % of the tank and the range rows hold at the
+       three corners and at both crossings (dco bench, `signoff sim` at commit 4e8d380).
    * - R11
      - Ten reference cycles on transistors could not tell the loop's correction from free drift of
        the preset code.
@@ -242,15 +244,21 @@ Third round: the first loop
      - The slow node shortened, frequencies read once the drift is under about 50 ppm, closed runs
        from a settled state.
      - loop bench common drift of its two runs (loop.common_drift_ppm); DCO bench drift at read
-     - Open. The DCO bench still reads frequencies with its first-cut drift gate; the DCO repairs
-       come next (listed with the crossings).
+     - Met for the DCO on the schematic: the gate common mode returns through a follower and
+       0.5 kohm, and the bench reads each frequency once its period moves less than 50 ppm over
+       3 ns (row dco_drift, dco bench, `signoff sim` at commit 4e8d380). The loop bench's closed runs from a settled state
+       come with its rework (listed as one-logic).
    * - B3
      - Supply pushing was about 110 MHz/V, so a −40 dBc spur at 78.125 MHz allowed only 14 mV of
        ripple on a rail shared with the logic, the TDC and a switching fine bit line.
      - serious
      - Tail with headroom; pushing printed by the DCO bench; a supply input in the model.
      - spur rows with pushing times the estimated ripple (model)
-     - Open. Pushing is not printed yet and the model has no supply input; the spur rows are listed.
+     - In part. The tail stays in saturation and the common-mode target follows vdd. The bench
+       prints pushing at the code nearest 5 GHz: +33, +26 and +77 MHz/V at tt, ss_hot and ff_cold,
+       +106 and −11 MHz/V at the crossings (dco bench, `signoff sim` at commit 4e8d380). Above the plan's
+       20 MHz/V except at ff 125 °C (listed as dco-pushing); the model's supply input and the spur
+       rows are listed.
    * - B4
      - At ss −40 °C 1.14 V every bit 0 gave a start-up gain of 1.34 and the oscillation decayed; at
        ff 125 °C 1.14 V the core drew 3.6 mA. Every DCO transient started from a kick near full
@@ -259,8 +267,12 @@ Third round: the first loop
      - DCO current held over temperature; start-up shown from a 10 mV kick at both ends of the
        bank, at both Q.
      - DCO bench start-up gain at both ends, both Q; crossing runs at ss −40 °C and ff 125 °C
-     - Open. At ss −40 °C 1.14 V the first-cut core does not start at all bits 0 and at ff 125 °C
-       1.14 V it draws 3.1 to 3.6 mA (hand runs); listed as crossing-dco-ss-cold.
+     - Met on the schematic. The bias feeds the DCO from a beta multiplier and a threshold
+       reference together, the NMOS gates are AC-coupled, and every transient starts from a 10 mV
+       kick. The lowest start-up gain over both ends and both Q is 2.47, 2.06 and 2.72 at tt, ss_hot
+       and ff_cold, 2.78 at ss −40 °C and 2.05 at ff 125 °C, and dco_core draws at most 2.70, 2.44,
+       2.98, 2.39 and 2.89 mA in oscillation (rows dco_startup and dco_current, dco bench, `signoff sim` at commit 4e8d380,
+       crossings with --at).
    * - B5
      - The behavioural model ran the 5 GHz carrier, about 0.7 s of CPU a simulated ns, so a 20 µs
        cold start would take about 4 CPU hours.
@@ -386,4 +398,8 @@ Fourth round: verification and CI time
      - serious
      - The slow node found and shortened, so that the DCO is within 50 ppm 8 ns after it starts.
      - a DCO-bench figure of the drift at 8 ns
-     - Open. It comes with the DCO repairs (listed with the crossings).
+     - Met on the schematic, counted from the moment the swing reaches 90 % (1.3 to 3.8 ns after the
+       10 mV kick): at most 15, 18 and 20 ppm at tt, ss_hot and ff_cold and 26 and 16 ppm at the
+       crossings, both Q (row dco_drift, dco bench, `signoff sim` at commit 4e8d380). Counted from the kick it is 78 to
+       154 ppm at the three corners, from the common-mode loop's ring after build-up
+       (note "DCO common-mode limit: slow after start-up, then ringing").

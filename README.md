@@ -23,32 +23,55 @@ watches the loop.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/txclk.toml` in CI on a clean clone
-(`.ci/run` at commit b68c3fc, verdict SIGNOFF OPEN), on the schematic netlists of the blocks with
-the kit's corner models. Nothing here is from an extracted layout or from the behavioural model yet.
-Mismatch figures are the worst of 16 fixed-seed samples at tt.
+Every figure below is from the schematic netlists of the blocks with the kit's corner models. Nothing
+here is from an extracted layout or from the behavioural model yet. The DCO figures come from
+`signoff sim signoff/txclk.toml dco --samples 0` at commit 4e8d380, one run a corner, and the
+mismatch figures from `--samples 2` at tt (the CI run takes 16 fixed-seed samples). The TDC figures
+come from the CI run on a clean clone at commit e0984a2 (`.ci/run`, SIGNOFF OPEN), whose TDC netlist
+is unchanged since. The loop figures come from `signoff sim signoff/txclk.toml loop` at LOOP_COMMIT
+at tt and ss_hot.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
-| lowest frequency, all bits 0 (GHz) | 4.515 | 4.556 | 4.443 | at most 4.90 |
-| highest frequency, all bits 1 (GHz) | 5.489 | 5.567 | 5.415 | at least 5.10 |
-| smallest overlap of adjacent coarse bands (MHz) | 104.9 | 103.8 | 111.0 | at least 0 |
-| smallest and largest adjacent-code step, 16 samples (mean steps) | 0.45, 1.82 | – | – | at least 0, at most 4 |
-| coarse step, fine LSB (MHz) | 12.80, 0.534 | 13.45, 0.514 | 12.68, 0.568 | (plan: 12 to 20, 0.45 to 0.65) |
-| fine range (MHz) | 136 | 131 | 145 | (plan: at least 115) |
-| tank common mode, highest node (V) | 0.63, 1.14 | 0.55, 1.05 | 0.73, 1.23 | (plan: 0.55 to 0.65, at most vdd + 0.1) |
-| swing, peak differential (V) | 0.82 to 1.01 | 0.79 to 0.97 | 0.81 to 1.01 | (plan: 0.8 to 1.2) |
-| fixed tank capacitance (fF, share) | 423, 38 % | 405, 36 % | 442, 39 % | (plan: at most 40 %) |
+| lowest frequency, all bits 0, worse Q (GHz) | 4.367 | 4.403 | 4.270 | at most 4.90 |
+| highest frequency, all bits 1, worse Q (GHz) | 5.478 | 5.548 | 5.401 | at least 5.10 |
+| smallest overlap of adjacent coarse bands (MHz) | 126.5 | 124.8 | 136.2 | at least 0 |
+| smallest and largest adjacent-code step, 2 samples (mean steps) | 0.73, 1.38 | – | – | at least 0, at most 4 |
+| start-up gain, lowest of both ends of the bank at Q = 10 and 12 | 2.47 | 2.06 | 2.72 | at least 2 |
+| dco_core supply current in oscillation, largest (mA) | 2.70 | 2.44 | 2.98 | at most 3 |
+| largest frequency drift 8 ns after start-up (ppm) | 15.2 | 18.4 | 19.6 | at most 50 |
+| supply pushing at the code nearest 5 GHz (MHz/V) | +33.0 | +25.7 | +76.9 | (plan: at most 20) |
+| coarse step, fine LSB (MHz) | 15.20, 0.614 | 15.54, 0.602 | 15.43, 0.663 | (plan: 12 to 20, 0.45 to 0.65) |
+| fine range (MHz) | 157 | 154 | 169 | (plan: at least 115) |
+| tank common mode (V) | 0.54 to 0.56 | 0.46 to 0.48 | 0.60 to 0.62 | (plan: 0.55 to 0.65) |
+| highest tank node (V) | 1.04 | 0.91 | 1.10 | (plan: at most vdd + 0.1) |
+| swing, peak differential (V) | 0.66 to 0.90 | 0.55 to 0.77 | 0.71 to 0.96 | (plan: 0.8 to 1.2) |
+| largest gate-to-channel voltage of the pair and of a varactor, highest bit line (V) | 1.08, 1.09, 1.25 | 1.06, 1.04, 1.18 | 1.06, 1.13, 1.31 | (1.2 V devices: at most vdd + 0.2) |
+| fixed tank capacitance (fF, share) | 417, 37 % | 405, 36 % | 431, 38 % | (plan: at most 40 %) |
 | varactor instances | 636 | 636 | 636 | |
 | TDC step (ps) | 10.93 | 14.65 | 8.07 | at most 20 (plan: 9 to 11, at most 16, at least 7) |
 | reversals of the signed code over ±12.8 ns of div64 offset | 0 | 0 | 0 | (review: none) |
 | clk_ref2 with en low (MHz) | 78.125 | 78.125 | 78.125 | (review: 78.125) |
 | TDC word settled after clk_ref2 rises (ns) | 1.93 | 2.79 | 1.40 | (logic samples at 6.4) |
-| div32 periods counting 32 DCO cycles, both closed runs | 20 of 20 | 20 of 20 | no value | exactly 32 each |
-| correction over ten reference cycles (ps) | 11.76 | 9.57 | no value | at least 1 |
-| lock on transistors (count kept, TDC in range, right sign) | 1 | 1 | no value | 1 |
-| TDC zero at its pins (ps), step in the loop's own calibration (ps) | +125.9, 10.57 | +181.0, 13.43 | no value | |
-| preset code, frequency in the free runs (GHz) | 35/124, 5.00017 | 31/124, 5.00023 | no value | |
+LOOP_ROWS
+At the two crossings of the specification's range, which CI does not run, the same DCO bench
+(`--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.14`, commit 4e8d380)
+gives:
+
+| figure | ss, −40 °C, 1.14 V | ff, 125 °C, 1.14 V |
+|---|---|---|
+| range, worse Q (GHz), smallest overlap (MHz) | 4.579 to 5.541, 104.1 | 4.229 to 5.418, 139.7 |
+| start-up gain, lowest | 2.78 | 2.05 |
+| dco_core supply current in oscillation (mA) | 2.39 | 2.89 |
+| drift 8 ns after start-up (ppm) | 25.5 | 16.0 |
+| pushing at the code nearest 5 GHz (MHz/V) | +106.2 | −10.6 |
+| tank common mode, swing (V) | 0.51 to 0.54, 0.68 to 0.91 | 0.47 to 0.49, 0.53 to 0.73 |
+
+Every DCO transient starts from rest with a 10 mV kick across the tank and reaches 90 % of its final
+swing 1.3 to 3.8 ns later. Start-up counts from that moment, and the drift is the largest departure
+of any 1 ns window from 8 ns after it against the run's settled reading. Counted from the kick itself
+the drift is 78, 139 and 154 ppm at tt, ss_hot and ff_cold, the ring of the common-mode loop after
+the build-up. The bench runs both ends of the bank at coil Q = 10 and Q = 12 and prints the worse.
 
 The row for lock on transistors at typical (lock_tran_tt) is met. The rows that hold the count, the
 sign and lock at every corner are met at tt and ss_hot but stay open, because at ff_cold the loop bench
@@ -73,20 +96,20 @@ of that time, whose preset (fine 106) and correction (12.19 ps) differ a little 
 ![DCO tuning bands](doc/dco_tuning.png)
 
 The tuning plot draws every coarse band's fine range from the table that the dco bench writes in its
-run folder (dco_table.csv, from the fitted code-to-frequency table at fine 0 and 255). It is made by
-doc/dco_tuning.py outside CI and holds tt only so far, from a dco_core netlist before its revision
-for the five corners.
+run folder (dco_table.csv, from the fitted code-to-frequency table at fine 0 and 255), at tt, ss_hot
+and ff_cold from the runs at commit 4e8d380 above (schematic, coil Q = 10). It is made by
+doc/dco_tuning.py outside CI.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| dco_core | spice/dco_core.spice | complementary cross-coupled pair, NMOS tail, 6 b coarse and 8 b fine varactor banks (636 unit instances), bit-line inverters |
-| coil | spice/coil.spice | floating differential pi model, L = 0.9 nH, Q = 10 or 12 at 5 GHz (not a drawn block) |
+| dco_core | spice/dco_core.spice | complementary cross-coupled pair with AC-coupled NMOS gates biased by a follower, NMOS tail of 28.25 units of ib, common-mode limit (PMOS header and error amplifier), 6 b coarse and 8 b fine varactor banks (636 unit instances), bit-line inverters |
+| coil | spice/coil.spice | floating differential pi model, L = 0.9 nH, Q = 10 or 12 at 5 GHz, substrate branches through the oxide to a vss pin (not a drawn block) |
 | divider | spice/divider.spice | CML ÷2, CML-to-CMOS, five TSPC ÷2 stages, div32 and div64 |
 | tdc | spice/tdc.spice | always-on reference buffer and ÷2, tri-state PFD of kit flip-flops, 12-stage vernier with an arbiter per stage |
-| bias | spice/bias.spice | self-biased reference with an rppd resistor and a start-up branch |
-| outbuf | spice/outbuf.spice | CML buffer, CML-to-CMOS, drivers for 50 fF + 20 fF per output |
+| bias | spice/bias.spice | beta multiplier and threshold reference, each with its start-up branch; ib_dco takes from both and stays within 101 to 113 µA over the five corners |
+| outbuf | spice/outbuf.spice | two CML stages with tails set by a replica of the first, AC-coupled self-biased inverters with duty loops, drivers for 50 fF + 20 fF per output |
 | txclk_ctrl | rtl/*.sv | sequencer, counting band search, pipelined PI filter with a first-order sigma-delta on the fine code, dither sequence, trim, lock detection, register block, monitor (below) |
 | txclk_loop | rtl/txclk_loop.sv, locked_decode.sv, pi_filter.sv | decode and PI filter started from preset codes, which the loop bench on transistors still runs (listed as one-logic) |
 
@@ -297,16 +320,19 @@ specification that is not built yet.
 
 ## CI time
 
-`.ci/run` took 50 minutes of wall time on a clean clone with 8 cores, against an aim of 30. The
-sign-off runs every bench at every corner at once, 8 jobs at a time, so the loop bench sets the
-length:
+`.ci/run` took 53 minutes of wall time on a clean clone with 8 cores at commit e0984a2, against an
+aim of 30. The sign-off runs every bench at every corner at once, 8 jobs at a time, so the loop bench
+sets the length:
 
-| bench | runs | wall minutes a run (CI run at b68c3fc) | CPU |
+| bench | runs | wall minutes a run (CI run at e0984a2) | CPU |
 |---|---|---|---|
-| dco | 3 corners, 16 samples at tt | 5.0 to 5.9 a corner, 1.8 to 3.1 a sample | one ngspice, two at once at most |
-| tdc | 3 corners | 12.3 to 14.0 | two ngspice at once |
-| loop | 3 corners | 43.8 at tt, 38.9 at ss_hot (0.6 at ff_cold, where it stops) | two ngspice at once, 70 to 80 CPU minutes a corner |
+| logic | one, no corner | 1.7 | one process |
+| dco | 3 corners, 16 samples at tt | 5.0 to 5.7 a corner, 1.8 to 2.9 a sample | two ngspice at once; 5.9 to 6.5 CPU minutes a corner at commit 4e8d380 |
+| tdc | 3 corners | 11.2 to 12.6 | two ngspice at once |
+| loop | 3 corners | 44.1 at tt, 38.6 at ss_hot (0.7 at ff_cold, where it stops) | two ngspice at once, 70 to 80 CPU minutes a corner |
 
-The loop bench's two closed runs of the whole IP cost about 27 s of CPU per simulated ns at a 4 ps step,
+The DCO bench at commit 4e8d380 reads each transient over 13 to 16 ns, 2 ns later than at e0984a2,
+so that the drift 8 ns after start-up ends before the reading begins. The loop bench's two closed runs
+of the whole IP cost about 27 s of CPU per simulated ns at a 4 ps step,
 four times the plan's figure, because the TDC's 888 transistors double the cost of the tank and its
 loads. Its entry allows 100 minutes.

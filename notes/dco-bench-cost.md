@@ -33,6 +33,10 @@ The saving pays for a 4 ps step in every nominal transient. Against the same run
 the half-window drift read within 7 ppm at every pause from 14 to 26 ns (coarse 35, fine 119, tt),
 and each 1 ns frequency moved smoothly from one window to the next.
 
+Counting the drift from the moment the swing reaches 90 % moved the reading to 13 to 16 ns. On the
+core at commit 4e8d380 the nominal run then took 5.90, 6.51 and 6.40 CPU minutes at tt, ss_hot and
+ff_cold (5.63 and 6.06 at the crossings), every transient read at 16 ns without a pause.
+
 ## Runs
 Scratch decks at tt: all bits 0 for 11 ns at 8 ps on both netlists, and coarse 35, fine 119 to
 26 ns at 4 ps with and without pauses. Then `signoff sim signoff/txclk.toml dco --corner tt

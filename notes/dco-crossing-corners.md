@@ -14,32 +14,26 @@ Range 4.32 to 5.34 GHz, common mode 0.58 V, swing 0.91 to 1.05 V, highest node 1
 core draws 3.1 to 3.6 mA: the reference current rises with temperature and the fast NMOS tail
 no longer sits in triode, so the 27:1 mirror passes it in full. The target is 3 mA.
 
-## Redesigned core
+## Fix
 The NMOS gates are AC-coupled, the tail is a mirror of a current held within 101 to 113 uA over
 the five corners, and a header limits the tank common mode (see the notes on start-up headroom,
-the bias current spread and the common-mode loop). Scratch runs of dco_core, bias and coil,
-10 mV kick, Q = 10:
+the bias current spread and the common-mode loop). The DCO bench at the two crossings, from a
+10 mV kick, the worse of coil Q = 10 and Q = 12:
 
 | figure | ss, -40 C, 1.14 V | ff, 125 C, 1.14 V |
 |---|---|---|
-| start-up gain, all bits 0 / all bits 1 (Q = 10) | 2.49 / 4.13 | 2.07 / 3.46 |
-| tail at rest (mA) | 2.25 | 2.86 |
-| dco_core in oscillation, all bits 0 (mA) | 2.38 | 2.89 |
-| all bits 0 / all bits 1 (GHz) | 4.526 / 5.506 | 4.203 / 5.379 |
-| swing, all bits 0 / all bits 1 (V peak differential) | 0.69 / 0.85 | 0.53 / 0.69 |
-| drift at 8 ns, all bits 0 (ppm) | +33 | +19 |
+| start-up gain, all bits 0 / all bits 1 | 2.78 / 4.09 | 2.05 / 3.33 |
+| dco_core in oscillation, largest (mA) | 2.39 | 2.89 |
+| range (GHz) | 4.579 to 5.541 | 4.229 to 5.418 |
+| swing, all bits 0 / all bits 1 (V peak differential) | 0.68 / 0.85 | 0.53 / 0.68 |
+| drift 8 ns after start-up, largest (ppm) | 25.5 | 16.0 |
 
-Both crossings start with margin and keep the tail under 3 mA. The swing at the low end stays
+Both crossings start with margin and keep dco_core under 3 mA. The swing at the low end stays
 under 0.8 V (see the note on the DCO swing).
-
-## Status of the first cut
-Not fixed in the first cut. Both point at the same trade as the common-mode spread: the PMOS sets the rest
-current, the mirror sets the oscillating current. A wider PMOS (more rest current at
-ss -40 C) with a tail that limits at 2.7 mA at ff 125 C (a smaller mirror ratio or a
-reference without the PTAT slope) is the next step, and needs a common-mode loop to keep
-ff_cold under 0.65 V.
 
 ## Runs
 The dco bench's transients at all bits 0 and all bits 1 (7 ns; 16 ns for ss -40 C) with the
 corner headers edited by hand (ss with -40 C; ff with 125 C and 1.14 V), coil Q = 10, real
 divider, output buffer and bias blocks; start-up gain from the bench's .ac deck.
+The fix's table is from `signoff sim signoff/txclk.toml dco --samples 0 --corner ss_hot --at temp=-40`
+and `--corner ff_cold --at temp=125 --at vdd=1.14` at commit 4e8d380 (schematic).

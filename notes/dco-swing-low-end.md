@@ -22,6 +22,18 @@ redesign), 0.725 V (1.95 kohm), 0.673 V (0.5 kohm and 128 um PMOS) and 0.668 V a
 | ss, -40 C, 1.14 V | 0.687 | | 0.849 |
 | ff, 125 C, 1.14 V | 0.529 | 0.597 | 0.685 |
 
+## Figures at the bench
+The DCO bench on the core with its tail at 28.25 units (commit 4e8d380), V peak differential over
+13 to 16 ns:
+
+| corner | all bits 0, Q = 10 | all bits 0, Q = 12 | code nearest 5 GHz | all bits 1, Q = 10 |
+|---|---|---|---|---|
+| tt | 0.663 | 0.752 | 0.780 | 0.844 |
+| ss_hot | 0.547 | 0.632 | 0.655 | 0.721 |
+| ff_cold | 0.709 | 0.794 | 0.841 | 0.900 |
+| ss, -40 C, 1.14 V | 0.681 | 0.775 | 0.765 | 0.845 |
+| ff, 125 C, 1.14 V | 0.525 | 0.593 | 0.639 | 0.682 |
+
 ## Status
 Not met. The hot 1.14 V corners are lowest. There the common-mode loop, with its offset, holds
 the header partly off (0.18 V across it at ss_hot, all bits 0), which leaves the pair less

@@ -12,8 +12,7 @@ iverilog -g2012 -s logic_reset -o "$out/logic_reset.vvp" benches/logic_reset.sv 
 vvp -n "$out/logic_bench.vvp" > "$out/logic_bench.log"
 grep -q '^failures = ' "$out/logic_bench.log" || { echo "logic bench did not finish" >&2; exit 1; }
 grep -v '^case .*: pass' "$out/logic_bench.log" | grep -v 'finish called'
-# the reset test also exits non-zero when it finds an unknown bit, after printing its count
-vvp -n "$out/logic_reset.vvp" > "$out/logic_reset.log" || true
+vvp -n "$out/logic_reset.vvp" > "$out/logic_reset.log"
 grep -q '^reset_unknowns = ' "$out/logic_reset.log" || { echo "reset test did not finish" >&2; exit 1; }
 grep -v 'finish called' "$out/logic_reset.log"
 

@@ -1,9 +1,10 @@
 divider bench: counts, duty, power and input capacitance on the bias block's current
-* Run with benches/run_block.sh divider CORNER fin=FIN_HZ amp=AMP_V; it writes header.spice, cells.spice and
-* stimulus.spice (.param fin, amp) next to a copy of this deck.
+* Run with benches/run_block.sh divider CORNER fin=FIN_HZ amp=AMP_V [vcm=V]; it writes header.spice, cells.spice and
+* stimulus.spice (.param fin, amp, vcm) next to a copy of this deck.
 .include header.spice
 .include cells.spice
 .include bias.spice
+.param vcm=0.6
 .include stimulus.spice
 .options method=trap
 * The TSPC nodes float at DC; without a shunt the operating point can fail at ss and -40 C.
@@ -25,8 +26,9 @@ XLbuf ib_buf ib_buf 0 0 sg13_lv_nmos w=4u l=0.25u ng=2  ; the output buffer's mi
 
 * TANK-LIKE INPUT
 * amp is the differential peak; rsrc is half the tank's parallel resistance at Q = 10.
-Vsp sp 0 SIN(0.6 {amp/2} {fin})
-Vsn sn 0 SIN(0.6 {-amp/2} {fin})
+* The tank's common mode moves from 0.45 V at ss_hot to 0.6 V at ff_cold, so vcm can follow it.
+Vsp sp 0 SIN({vcm} {amp/2} {fin})
+Vsn sn 0 SIN({vcm} {-amp/2} {fin})
 Rsp sp inp {rsrc}
 Rsn sn inn {rsrc}
 
@@ -41,12 +43,12 @@ Xff64 q64 q64n div64 q64n vdd vdd 0 sg13g2_dfrbp_1
 * Fundamentals of each input's current and voltage, for the input capacitance
 Bic ic 0 V=(v(sp)-v(inp))/rsrc*cos(2*pi*fin*time)
 Bis is 0 V=(v(sp)-v(inp))/rsrc*sin(2*pi*fin*time)
-Bvc vc 0 V=(v(inp)-0.6)*cos(2*pi*fin*time)
-Bvs vs 0 V=(v(inp)-0.6)*sin(2*pi*fin*time)
+Bvc vc 0 V=(v(inp)-vcm)*cos(2*pi*fin*time)
+Bvs vs 0 V=(v(inp)-vcm)*sin(2*pi*fin*time)
 Bicn icn 0 V=(v(sn)-v(inn))/rsrc*cos(2*pi*fin*time)
 Bisn isn 0 V=(v(sn)-v(inn))/rsrc*sin(2*pi*fin*time)
-Bvcn vcn 0 V=(v(inn)-0.6)*cos(2*pi*fin*time)
-Bvsn vsn 0 V=(v(inn)-0.6)*sin(2*pi*fin*time)
+Bvcn vcn 0 V=(v(inn)-vcm)*cos(2*pi*fin*time)
+Bvsn vsn 0 V=(v(inn)-vcm)*sin(2*pi*fin*time)
 
 .tran 4p {tstop}
 

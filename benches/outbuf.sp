@@ -1,12 +1,13 @@
 outbuf bench: 5 GHz tank signal through source resistance, 50 fF + 20 fF loads, duty, swing, power, input C
-* run at a corner: benches/run_block.sh outbuf CORNER [amp=A] (tt ss_hot ff_cold ss_cold ff_hot)
+* run at a corner: benches/run_block.sh outbuf CORNER [amp=A] [vcm=V] (tt ss_hot ff_cold ss_cold ff_hot)
 .include header.spice
 .include cells.spice
 .include bias.spice
 .options method=trap
 .param freq=5e9 amp=0.4 vcm=0.6
 .include stimulus.spice
-* amp is the peak of each side: 0.4 is 0.8 V peak differential, 0.3 is 0.6 V, below the DCO's smallest swing
+* amp is the peak of each side: 0.4 is 0.8 V peak differential, 0.25 is 0.5 V, below the DCO's smallest swing
+* vcm is the tank's common mode, 0.45 V at ss_hot to 0.6 V at ff_cold
 * The duty loops settle in about 200 ns, so the outputs are measured from 250 ns.
 
 * TANK SIGNAL

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Runs a designer deck benches/BLOCK.sp at one corner: benches/run_block.sh BLOCK CORNER [NAME=VALUE ...]
 # CORNER: tt ss_hot ff_cold ss_cold ff_hot (the last two are the crossings). Each NAME=VALUE becomes a
-# .param in stimulus.spice (the divider deck takes fin and amp, the output buffer's amp). Every
+# .param in stimulus.spice (the divider deck takes fin, amp and vcm, the output buffer's amp and vcm). Every
 # spice/CELL.spice is copied beside the deck, so a deck can include a neighbouring block by name
 # (.include bias.spice). Output in build/bench/BLOCK-CORNER[-VALUES].
 set -eu

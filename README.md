@@ -283,11 +283,12 @@ yet. In short, the behavioural model with its settling run, the noise budget, th
 dco_core with its analog configuration, three of the four faults and the datasheet are still to
 come, and the loop bench on transistors still runs the first-cut decode and filter of txclk_loop
 rather than txclk_ctrl. The loop bench finds no operating point at ff_cold, so the lock rows that
-hold at every corner are open there. At the crossings run by hand (ss at −40 °C and 1.14 V, ff at
-125 °C and 1.14 V) the DCO loses its oscillation at the bottom of its range at ss −40 °C and draws
-more than its 3 mA tail budget at ff 125 °C. The output buffer and the divider pass at both
-crossings on the bias block's current (`make crossings`). Each design failure met so far has a short
-note with its cause and fix in notes/.
+hold at every corner are open there. The DCO meets its start-up gain, current and drift rows at the
+three corners and at both crossings, but its swing at the low end of the bank is under the plan's
+0.8 V, its common mode sits below the plan's 0.55 to 0.65 V except at ff_cold, and its supply
+pushing is above the plan's 20 MHz/V except at ff 125 °C (listed as dco-swing, dco-common-mode and
+dco-pushing). The output buffer and the divider work at 0.5 V peak differential at the five corners on the bias block's current, but the divider's margin at ff 125 °C and 4.2 GHz is about 5 % of the DCO's swing there (listed as divider-swing-margin). Each design failure met so far has a short note with its cause and fix in
+notes/.
 
 The plan's review findings, each with its covering test and status, are in doc/design_review.rst.
 
@@ -302,8 +303,9 @@ The logic bench (about 1.5 minutes on one core):
     make logic
 
 The block decks at the two crossings of the specification's range (ss at −40 °C and 1.14 V, ff at
-125 °C and 1.14 V), outside CI: the output buffer at 0.8 and 0.6 V peak differential and the divider
-at 4.3 and 5.8 GHz, each on the bias block's current. A deck takes 1 to 8 minutes on one core.
+125 °C and 1.14 V), outside CI: the output buffer at 0.8, 0.6 and 0.5 V peak differential and the
+divider at 4.2 to 5.8 GHz down to 0.5 V, each on the bias block's current and at 0.5 V also at the
+tank's common mode of the corner. A deck takes 1 to 8 minutes on one core.
 
     make crossings
 

@@ -65,3 +65,29 @@ ff_hot), and for a 0.4 vdd swing 8.36 mW (7.05 at ff_hot, 7.17 at tt). At 0.5 vd
 carry the target at ss, and nb sat at the rail there. Both toggled at every corner they were run at.
 The margin at ff_cold is now 2 %, and the next lever is the static current of the self-biased
 inverters, which bias at their trip point.
+
+## At the smallest swing of the current DCO
+
+The current DCO swings 0.53 to 0.71 V peak differential at the low end of its bank, lowest at
+ff_hot (0.528 V) and ss_hot (0.550 V), so the 0.6 V rows above no longer lie below its smallest
+swing. Its tank common mode runs from 0.454 V at ss_hot to 0.603 V at ff_cold, and the bench had
+held it at 0.6 V. We ran the bench at 0.5 V peak differential (amp 0.25 a side) at every corner,
+once at 0.6 V and once at the tank's common mode of the corner (0.454 V at ss_hot, 0.471 V at ff_hot,
+0.509 V at ss_cold, 0.54 V at tt and 0.603 V at ff_cold). Both outputs toggle in all ten cases with
+the netlist unchanged. The 60 fF coupling capacitors block the tank's DC level, and every printed
+figure at the tank's common mode equals the one at 0.6 V, so the table gives each corner once.
+
+| corner | tank (V peak diff.) | ib_buf (uA) | duty p, n (%) | skew (ps) | 49th rise p, n (ns) | swing (V) | power (mW) | input C (fF) | off current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5 | 51.2 | 51.00, 51.40 | 2.4 | 259.787, 259.687 | 1.29 | 6.43 | 12.4 | 0.48 |
+| ss_hot | 0.5 | 60.7 | 50.70, 50.90 | 1.6 | 259.637, 259.736 | 1.09 | 5.40 | 12.1 | 1.34 |
+| ff_cold | 0.5 | 48.4 | 50.95, 51.05 | 2.0 | 259.744, 259.644 | 1.36 | 7.74 | 12.6 | 0.23 |
+| ss_cold | 0.5 | 32.2 | 50.25, 50.35 | 0.6 | 259.632, 259.732 | 1.19 | 6.06 | 12.4 | 0.00 |
+| ff_hot | 0.5 | 85.2 | 51.45, 51.70 | 3.1 | 259.770, 259.670 | 1.20 | 6.49 | 12.2 | 7.71 |
+
+Below 0.5 V the buffer fails first at ss_cold. It still passes there at 0.4 V (duty 50.30 and
+50.40 %), but at 0.35 V it drops edges (4.94 GHz, duty 36 and 67 %). At ff_hot it passes at 0.35 V.
+
+Runs: `benches/run_block.sh outbuf CORNER amp=0.25 [vcm=V]` at 5 GHz, run folders
+build/bench/outbuf-CORNER-0.25[-V], 6.5 to 8 minutes a run on one core. The duty at ff_hot sits
+1.3 % inside its limit, as it did at 0.8 V.

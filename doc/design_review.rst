@@ -71,8 +71,8 @@ First round
      - logic bench carry case and dead-DCO case
      - Met in the logic bench (RTL on the event model, commit ecfd840): the carry case locks, a
        band-edge move up and down each lock, a second move the same way and a dead DCO raise
-       cal_fail with lock never high (logic.calfail_flagged 1). Fine LSB 0.51 to 0.57 MHz and fine
-       range 131 to 145 MHz on the schematic (dco bench, CI run at b68c3fc).
+       cal_fail with lock never high (logic.calfail_flagged 1). Fine LSB 0.60 to 0.66 MHz and fine
+       range 154 to 169 MHz on the schematic (dco bench, `signoff sim` at commit 4e8d380).
    * - R5
      - clk_ref2 came from the gated TDC, so the logic it clocks could never raise the enable.
      - serious
@@ -114,7 +114,8 @@ First round
      - Every varactor unit its own instance, 636 in all.
      - DCO bench, 16 mismatch samples, instance count printed
      - Met on the schematic: 636 instances; adjacent-code steps 0.45 to 1.82 mean steps over 16
-       samples at tt (dco bench, CI run at b68c3fc).
+       samples at tt (dco bench, CI run at b68c3fc), and 0.73 to 1.38 over the first 2 samples on
+       the redesigned core (`signoff sim --samples 2` at commit 4e8d380).
    * - R10
      - The coarse range needed more capacitance change than the fixed tank capacitance allowed.
      - serious
@@ -130,8 +131,8 @@ First round
      - Two runs from one preset state either side of the lock point; the correction is half the
        change of their difference.
      - loop bench (correction_ps, row lock_sign)
-     - Met at tt and ss_hot on the schematic: correction 11.76 and 9.57 ps (loop bench, CI run at
-       b68c3fc). Open at ff_cold, where the loop bench finds no operating point (listed). The runs
+     - Met at tt and ss_hot on the schematic: correction 15.14 and 11.87 ps (loop bench,
+       `signoff sim` at commit cafcbd5). Open at ff_cold, where the loop bench finds no operating point (listed). The runs
        start at ±4 steps, not yet at the mid-bin ±4.5 of T4.
    * - R12
      - The CI plan had no time margin.
@@ -139,7 +140,7 @@ First round
      - Settling run near lock, DCO table by per-bit superposition, faults on short benches, cost
        per step measured first.
      - CI wall time in a clean clone, recorded with each bench's minutes
-     - Open. CI took 50 minutes on a clean clone with 8 cores at b68c3fc against the 30-minute aim;
+     - Open. CI took 53 minutes on a clean clone with 8 cores at e0984a2 against the 30-minute aim;
        listed as ci-time. The README gives each bench's minutes.
 
 Second round

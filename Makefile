@@ -1,6 +1,6 @@
 OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(wildcard model/*.va))
 RTL := $(wildcard rtl/*.sv)
-LOGIC := build/logic/txclk_loop.vvp
+LOGIC := build/logic/loop_logic.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all test check loop logic crossings clean
@@ -11,9 +11,9 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-$(LOGIC): $(RTL)
+$(LOGIC): benches/loop_logic.sv $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -s txclk_loop -o $@ $(RTL)
+	iverilog -g2012 -s loop_logic -o $@ $^
 
 test: all
 	set -e; for t in tests/test_*.py; do echo "$$t"; python3 $$t; done

@@ -5,6 +5,8 @@ import re
 import resource
 import subprocess
 import sys
+import tempfile
+import threading
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,7 +14,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-FAILED = re.compile(r"(?im)^.*(\berror\b|timestep too small|aborted|simulation interrupted).*$")
+# a d_cosim deck whose logic did not load or stopped runs on with its outputs frozen, so those fail too
+FAILED = re.compile(r"(?im)^.*(\berror\b|\bfatal\b|timestep too small|aborted|simulation interrupted"
+                    r"|mismatched xspice/co-simulator|unable to open input file).*$")
 NAME = pathlib.Path(sys.argv[0]).stem
 
 
@@ -82,18 +86,36 @@ def write_spiceinit(folder):
 
 # RUNNING
 def run_deck(folder, name, text, timeout=None, allow=()):
-    """Run one deck in folder with ngspice; returns its output. Any ngspice error fails the bench,
-    except on lines matching one of the regular expressions in allow (a deck's own stop, say)."""
+    """Run one deck in folder with ngspice; returns its output, standard output then standard error,
+    and logs its CPU time. Any ngspice error fails the bench, except on lines matching one of the
+    regular expressions in allow (a deck's own stop, say)."""
     folder = pathlib.Path(folder)
     (folder / f"{name}.cir").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        fail(f"ngspice run {name} timed out after {timeout} s")
-    output = result.stdout + result.stderr
+    expired = threading.Event()
+    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=out, stderr=err)
+
+        def expire():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, expire) if timeout else None
+        if timer:
+            timer.start()
+        # reaped here rather than by Popen, so that the deck's own CPU time is known
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if timer:
+            timer.cancel()
+        if expired.is_set():
+            fail(f"ngspice run {name} timed out after {timeout} s")
+        output = ""
+        for stream in (out, err):
+            stream.seek(0)
+            output += stream.read().decode(errors="replace")
+    log(f"{name}: {usage.ru_utime + usage.ru_stime:.0f} s CPU")
     (folder / f"{name}.log").write_text(output)
-    _check(folder, name, output, result.returncode, allow)
+    _check(folder, name, output, process.returncode, allow)
     return output
 
 
@@ -148,7 +170,9 @@ def waveforms(path, names):
 
 
 # EDGES
-def _checked(time, values):
+def checked_waveform(time, values):
+    """Time and values as float arrays; raises ValueError unless they match, hold two finite samples
+    or more and time increases."""
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
@@ -163,7 +187,7 @@ def _checked(time, values):
 def crossings(time, values, level, rising=True):
     """Interpolated times where the waveform passes level in one direction (a sample exactly at
     level counts as below it, so a rising and a falling crossing never share a sample)."""
-    time, values = _checked(time, values)
+    time, values = checked_waveform(time, values)
     above = values > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]

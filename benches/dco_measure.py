@@ -10,10 +10,7 @@ import bench  # noqa: E402
 
 def window_frequency(time, signal, t_start=0.0):
     """Mean frequency of the rising zero crossings of signal after t_start, in Hz."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape:
-        raise ValueError("waveform of unequal lengths")
+    time, signal = bench.checked_waveform(time, signal)
     keep = time >= t_start
     return bench.frequency(bench.crossings(time[keep], signal[keep], 0.0))
 
@@ -43,10 +40,7 @@ def true_period_drift(time, signal, t_start=0.0):
 def true_frequency(time, signal, t_start, t_stop):
     """window_frequency between t_start and t_stop, corrected for trap from the window's own steps.
     The waveform must cover the whole window."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("waveform of unequal lengths")
+    time, signal = bench.checked_waveform(time, signal)
     if not time[0] <= t_start < t_stop <= time[-1]:
         raise ValueError(f"waveform from {time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns does not cover "
                          f"{t_start * 1e9:.2f} to {t_stop * 1e9:.2f} ns")

@@ -3,7 +3,7 @@ yosys -import
 set liberty $::env(LIBERTY)
 set out $::env(LOGIC_OUT)
 
-set sources [lsearch -all -inline -not -regexp [lsort [glob rtl/*.sv]] {txclk_loop|pi_filter|locked_decode}]
+set sources [lsort [glob rtl/*.sv]]
 
 # READ
 read_liberty -lib $liberty

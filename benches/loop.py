@@ -1,20 +1,18 @@
-import glob
-import os
+import pathlib
 import shutil
-import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import loop_measure as measure  # noqa: E402
+from bench import fail, log  # noqa: E402
 
-ROOT = os.getcwd()
-LOGIC = os.path.join(ROOT, "build", "logic", "txclk_loop.vvp")
+LOGIC = bench.ROOT / "build" / "logic" / "loop_logic.vvp"
 # ngspice lowercases the path in sim_args, so the logic is copied beside each deck and named alone
-LOGIC_LOCAL = "txclk_loop.vvp"
-OSDI_BUILD = os.path.join(ROOT, "build", "osdi")
-COIL = os.path.join(ROOT, "spice", "coil.spice")
+LOGIC_LOCAL = "loop_logic.vvp"
+COIL = bench.ROOT / "spice" / "coil.spice"
 
 F_TARGET = 5.0e9
 T_REF = 6.4e-9
@@ -22,6 +20,7 @@ T_UPDATE = 2 * T_REF
 MAX_STEP = 4e-12
 SAMPLES = 6                      # TDC samples over ten reference cycles
 START_ERROR = 4                  # TDC steps, either side of the lock point
+GAIN_UNIT = 2 ** -15             # the logic takes G in the trim's 15 fractional bits
 
 SEARCH_STOP = 5e-9
 FINE_LOW, FINE_HIGH = 64, 192    # free runs either side of the preset
@@ -35,60 +34,24 @@ CAL_OFFSETS = np.arange(-150e-12, 451e-12, 30e-12)
 TDC_LEAD = 4e-9                  # TDC enabled this long before the aligned edge
 READ_AFTER = 3.5e-9              # TDC word settled this long after its clk_ref2 edge
 
-CPU_SECONDS = [0.0]
-
 BITS_Q = [f"q{i}" for i in range(12)]
 BITS_C = [f"c{i}" for i in range(6)]
 BITS_F = [f"f{i}" for i in range(8)]
 
 
-def fail(message):
-    print(f"loop: {message}", file=sys.stderr)
-    sys.exit(1)
+def vector(prefix, width):
+    return [f"{prefix}{i}" for i in reversed(range(width))]
 
 
-def log(message):
-    print(f"loop: {message}", file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        fail("missing environment " + ", ".join(missing))
-    header, netlist, folder = (os.environ[name] for name in names)
-    for path in (header, netlist, COIL, LOGIC):
-        if not os.path.isfile(path):
-            fail(f"missing {path} (run make all for build products)")
-    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    return header, netlist, folder, vdd, corner
-
-
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"):
-        lines.append(f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi")
-    for path in sorted(glob.glob(os.path.join(OSDI_BUILD, "*.osdi"))):
-        lines.append(f"osdi {path}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-def code_bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
-
-
-def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, stop):
-    """Whole IP on transistors with the locked-run logic through d_cosim; with tdc_at None, a free
-    run: the TDC is replaced by its div64 input gate and the logic holds the preset."""
-    vector = lambda prefix, width: " ".join(f"{prefix}{i}" for i in reversed(range(width)))
-    level = 0.5 * vdd
+def deck(name, env, coarse, fine, ref_delay, tdc_at, stop, gain=None):
+    """Whole IP on transistors with txclk_ctrl through d_cosim. With gain (the loop gain per update G),
+    a closed run: the logic tracks from its presets with gains set for that G. Without it the logic
+    holds the presets, as in manual mode. With tdc_at None, the TDC is replaced by its div64 input
+    gate and the reference is left out."""
     lines = [
         f"loop {name}",
-        f".include {header}",
-        f".include {netlist}",
+        f".include {env.header}",
+        f".include {env.netlist}",
         f".include {COIL}",
         "",
         "* SUPPLY AND ENABLES",
@@ -116,45 +79,34 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
         ]
         tdc_nodes = ["0"] * 14
     else:
-        lines += [
-            "* REFERENCE 156.25 MHz",
-            f"Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
-            "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
-            "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
+        lines += ["* REFERENCE 156.25 MHz"] + reference(ref_delay) + [
             "",
             "* TDC",
             "* the PFD is enabled between edge pairs, so its first pair is the aligned one",
-            f"Vtdc_src tdc_src 0 PULSE(0 {{vdd}} {tdc_at:.6e} 40p 40p 1 2)",
-            "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
-            "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
-            "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
-        ]
-        for node in ["clk_ref2", "lead"] + BITS_Q:
-            lines.append(f"Cin_{node} {node} 0 2f  $ logic flop input estimate")
-        tdc_nodes = ["clk_ref2"] + [f"q{i}" for i in reversed(range(12))] + ["lead"]
+        ] + tdc(f"{tdc_at:.6e}")
+        tdc_nodes = ["clk_ref2", "lead"] + vector("q", 12)
 
-    # logic inputs; run rises only in the closed runs
-    run_source = f"PULSE(0 {{vdd}} {run_at:.6e} 40p 40p 1 2)" if run_at is not None else "0"
+    # presets through the simulator's arguments, loaded by the wrapper as reset ends
+    arguments = [LOGIC_LOCAL, f"+coarse={coarse}", f"+fine={fine}"]
+    if gain is not None:
+        arguments += [f"+gain={round(gain / GAIN_UNIT)}", "+track"]
+    analog_in = [tdc_nodes[0], "rst_src", "div32", "div64"] + tdc_nodes[1:]
+    digital_in = [f"d_in{i}" for i in range(len(analog_in))]
+    codes_out = vector("dc", 6) + vector("df", 8)
+    level = 0.5 * env.vdd
     lines += [
         "",
         "* LOGIC",
-        "* reset pulses high then low, so the logic sees a falling edge after time zero",
-        "Vrst rst_src 0 PWL(0 {vdd} 20p {vdd} 40p 0 100p 0 120p {vdd})",
-        f"Vrun run_src 0 {run_source}",
-    ]
-    presets = []
-    for bit, value in reversed(list(enumerate(code_bits(coarse, 6)))):
-        presets.append("vdd" if value else "0")
-    for bit, value in reversed(list(enumerate(code_bits(fine, 8)))):
-        presets.append("vdd" if value else "0")
-    analog_in = tdc_nodes[:1] + ["rst_src", "run_src"] + tdc_nodes[1:] + presets
-    digital_in = [f"d_in{i}" for i in range(len(analog_in))]
-    lines += [
+        "* reset pulses high then low, so the logic sees a falling edge after time zero, and the presets",
+        "* load as it rises",
+        "Vrst rst_src 0 PWL(0 {vdd} 2p {vdd} 4p 0 6p 0 8p {vdd})",
         f"Ain [{' '.join(analog_in)}] [{' '.join(digital_in)}] to_logic",
         f".model to_logic adc_bridge in_low={level} in_high={level} rise_delay=1p fall_delay=1p",
-        f"Alogic [{' '.join(digital_in)}] [{vector('dc', 6)} {vector('df', 8)}] logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{LOGIC_LOCAL}"] delay=100p  $ flop clock to output',
-        f"Aout [{vector('dc', 6)} {vector('df', 8)}] [{vector('ac', 6)} {vector('af', 8)}] from_logic",
+        "* the divider's restart, the TDC's dither and the lock flag have no pins yet and stay open",
+        f"Alogic [{' '.join(digital_in)}] [{' '.join(codes_out)} restart dither1 dither0 lock] logic",
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=[" + " ".join(f'"{a}"' for a in arguments)
+        + "] delay=100p  $ flop clock to output",
+        f"Aout [{' '.join(codes_out)}] [{' '.join(vector('ac', 6) + vector('af', 8))}] from_logic",
         ".model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
         "* code bits through two kit inverters, so no ideal source drives the bank",
     ]
@@ -165,89 +117,68 @@ def deck(name, header, netlist, vdd, coarse, fine, ref_delay, tdc_at, run_at, st
     saved = ["lp", "ln", "div32", "div64"] + BITS_F + BITS_C
     if tdc_at is not None:
         saved += ["clk_ref2", "lead"] + BITS_Q
-    return finish(lines, name, stop, saved)
-
-
-def finish(lines, name, stop, saved):
-    lines = lines + [
+    lines += [
         "",
         "* START: blocks enabled at the operating point, where the divider's bias settles;",
         "* 0.1 V across the coil sets 35 mA, the current of a 1 V swing",
         ".ic v(lp)={0.5*vdd+0.05} v(ln)={0.5*vdd-0.05}",
         "* gmin stepping never converges on this deck; source stepping does",
+    ]
+    return transient(lines, name, stop, f"{MAX_STEP:.1e}", saved)
+
+
+def transient(lines, name, stop, step, saved):
+    """The deck's lines closed by a trap transient without gmin stepping that writes the saved nodes."""
+    nodes = " ".join(f"v({node})" for node in saved)
+    lines = lines + [
         ".options method=trap gminsteps=0",
-        f".tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
-        ".save " + " ".join(f"v({node})" for node in saved),
+        f".tran 1p {stop:.6e} 0 {step}",
+        f".save {nodes}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved),
+        f"wrdata {name}.txt {nodes}",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", saved
+    return name, "\n".join(lines) + "\n", saved
 
 
-def simulate(jobs, folder):
-    """Run the decks, two at a time; each job is (name, text, saved)."""
-    pending = list(jobs)
-    running = {}
-    finished = {}
-    while pending or running:
-        while pending and len(running) < 2:
-            name, text, saved = pending.pop(0)
-            with open(os.path.join(folder, f"{name}.cir"), "w") as handle:
-                handle.write(text)
-            log_file = open(os.path.join(folder, f"{name}.log"), "w")
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.cir"], cwd=folder,
-                                       stdout=log_file, stderr=subprocess.STDOUT)
-            running[process.pid] = (name, saved, log_file)
-        pid, status, usage = os.wait4(-1, 0)
-        if pid not in running:
-            continue
-        name, saved, log_file = running.pop(pid)
-        log_file.close()
-        code = os.waitstatus_to_exitcode(status)
-        log(f"{name}: {usage.ru_utime:.0f} s CPU")
-        CPU_SECONDS[0] += usage.ru_utime
-        finished[name] = (code, saved)
-
-    results = {}
-    for name, _, _ in jobs:
-        code, saved = finished[name]
-        with open(os.path.join(folder, f"{name}.log")) as handle:
-            text = handle.read()
-        if code != 0 or "aborted" in text or "Timestep too small" in text:
-            fail(f"simulation {name} failed (exit {code}); see {folder}/{name}.log")
-        if "mismatched XSPICE/co-simulator" in text or "Unable to open input file" in text:
-            fail(f"simulation {name} ran without the logic; see {folder}/{name}.log")
-        path = os.path.join(folder, f"{name}.txt")
-        if not os.path.isfile(path):
-            fail(f"simulation {name} wrote no data")
-        data = np.loadtxt(path, skiprows=1)
-        if data.ndim != 2 or data.shape[1] != len(saved) + 1 or data.shape[0] < 100:
-            fail(f"simulation {name} data is garbled")
-        results[name] = {"time": data[:, 0]}
-        for index, node in enumerate(saved):
-            results[name][node] = data[:, index + 1]
-    return results
+def reference(delay):
+    """Reference source through two kit inverters."""
+    return [
+        f"Vref ref_src 0 PULSE(0 {{vdd}} {delay:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
+        "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
+        "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
+    ]
 
 
-def calibration_deck(name, header, netlist, vdd, parity, delay, offsets):
+def tdc(enable_at):
+    """TDC enabled through two kit inverters at enable_at, its outputs loaded as the logic loads them."""
+    lines = [
+        f"Vtdc_src tdc_src 0 PULSE(0 {{vdd}} {enable_at} 40p 40p 1 2)",
+        "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
+        "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
+        "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
+    ]
+    return lines + [f"Cin_{node} {node} 0 2f  $ logic flop input estimate" for node in ["clk_ref2", "lead"] + BITS_Q]
+
+
+def simulate(folder, decks):
+    """Run (name, text, saved) decks two at a time; returns the waveforms of each by name."""
+    bench.run_decks(folder, [(name, text) for name, text, _ in decks])
+    return {name: bench.waveforms(pathlib.Path(folder, f"{name}.txt"), saved) for name, _, saved in decks}
+
+
+def calibration_deck(name, env, parity, delay, offsets):
     """TDC alone: div64 edges stepped across the clk_ref2 edges, to find the zero and the step."""
     lines = [
         f"loop {name}",
-        f".include {header}",
-        f".include {netlist}",
+        f".include {env.header}",
+        f".include {env.netlist}",
         "Vdd vdd 0 {vdd}",
-        f"Vref ref_src 0 PULSE(0 {{vdd}} {REF_DELAY:.6e} 40p 40p {T_REF / 2 - 40e-12:.6e} {T_REF:.6e})",
-        "Xref1 ref_b ref_src vdd 0 sg13g2_inv_1",
-        "Xref2 ref ref_b vdd 0 sg13g2_inv_1",
-        "Vtdc_src tdc_src 0 PULSE(0 {vdd} 2n 40p 40p 1 2)",
-        "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
-        "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
-    ]
+    ] + reference(REF_DELAY)
     points = ["0 0"]
     for k, offset in enumerate(offsets):
         edge = REF_DELAY + (parity + 2 * (k + 1)) * T_REF + delay - offset
@@ -259,25 +190,9 @@ def calibration_deck(name, header, netlist, vdd, parity, delay, offsets):
         f"Vdiv div_src 0 PWL({' '.join(points)})",
         "Xdiv1 div_b div_src vdd 0 sg13g2_inv_1",
         "Xdiv2 div64 div_b vdd 0 sg13g2_inv_1",
-        "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
-    ]
-    for node in ["clk_ref2", "lead"] + BITS_Q:
-        lines.append(f"Cin_{node} {node} 0 2f  $ logic flop input estimate")
+    ] + tdc("2n")
     stop = REF_DELAY + (parity + 2 * (len(offsets) + 1)) * T_REF + delay + T_REF
-    saved = ["div64", "clk_ref2", "lead"] + BITS_Q
-    lines += [
-        ".options method=trap gminsteps=0",
-        f".tran 1p {stop:.6e} 0 50p",
-        ".save " + " ".join(f"v({node})" for node in saved),
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", saved
+    return transient(lines, name, stop, "50p", ["div64", "clk_ref2", "lead"] + BITS_Q)
 
 
 def tdc_readings(run, vdd, ref_edges):
@@ -309,7 +224,7 @@ def calibrate_tdc(run, vdd):
 
 
 def tank_edges(run):
-    return measure.crossings(run["time"], run["lp"] - run["ln"], 0.0)
+    return bench.crossings(run["time"], run["lp"] - run["ln"], 0.0)
 
 
 def tank_frequency(run, start):
@@ -317,24 +232,20 @@ def tank_frequency(run, start):
     edges = edges[edges > start]
     if edges.size < 10:
         fail("the DCO does not oscillate")
-    return measure.frequency(edges)
+    return bench.frequency(edges)
 
 
-def free_runs(header, netlist, folder, vdd, codes, stop, tag, extra=(), tdc_at=None):
-    jobs = []
-    for coarse, fine in codes:
-        name = f"{tag}_c{coarse}_f{fine}"
-        text, saved = deck(name, header, netlist, vdd, coarse, fine, REF_DELAY, tdc_at, None, stop)
-        jobs.append((name, text, saved))
-    results = simulate(list(extra) + jobs, folder)
-    return [results[name] for name, _, _ in jobs + list(extra)]
+def free_runs(env, codes, stop, tag, extra=(), tdc_at=None):
+    """Runs with the logic holding each (coarse, fine) preset, then the extra decks' runs."""
+    decks = [deck(f"{tag}_c{coarse}_f{fine}", env, coarse, fine, REF_DELAY, tdc_at, stop) for coarse, fine in codes]
+    results = simulate(env.folder, list(extra) + decks)
+    return [results[name] for name, _, _ in decks + list(extra)]
 
 
-def reference_phase(header, netlist, folder, vdd):
+def reference_phase(env):
     """Delay from the reference source to clk_ref2 and the divide-by-2 phase, from the TDC alone."""
-    probe = simulate([("tdc_probe",) + calibration_deck("tdc_probe", header, netlist, vdd, 0, 0.0, [])],
-                     folder)["tdc_probe"]
-    up, down = rising(probe, "clk_ref2", vdd), falling(probe, "clk_ref2", vdd)
+    probe = simulate(env.folder, [calibration_deck("tdc_probe", env, 0, 0.0, [])])["tdc_probe"]
+    up = rising(probe, "clk_ref2", env.vdd)
     if up.size < 2:
         fail("clk_ref2 does not run")
     index = np.floor((up - REF_DELAY) / T_REF).astype(int)
@@ -345,11 +256,10 @@ def reference_phase(header, netlist, folder, vdd):
     return index[0] % 2, delay.mean()
 
 
-def pick_preset(header, netlist, folder, vdd, calibration):
+def pick_preset(env, calibration):
     """Coarse band from short passes, then two free-running passes of the closing deck's length
     at fine codes either side of 5.000 GHz, read late, after the tank has settled."""
-    low, high, calibrated = free_runs(header, netlist, folder, vdd, [(24, 128), (40, 128)], SEARCH_STOP,
-                                      "search", calibration)
+    low, high, calibrated = free_runs(env, [(24, 128), (40, 128)], SEARCH_STOP, "search", calibration)
     f_low, f_high = (tank_frequency(run, 2e-9) for run in (low, high))
     log(f"coarse 24: {f_low / 1e9:.5f} GHz, coarse 40: {f_high / 1e9:.5f} GHz")
     coarse_step = (f_high - f_low) / 16
@@ -359,10 +269,9 @@ def pick_preset(header, netlist, folder, vdd, calibration):
 
     # a curved coarse law can miss the band by a few codes: move and try again
     for attempt in range(3):
-        # the TDC runs in the free runs too: trap's frequency error follows the mean time step,
-        # and the TDC's edges shorten it by some percent
-        low, high = free_runs(header, netlist, folder, vdd, [(coarse, FINE_LOW), (coarse, FINE_HIGH)],
-                              FREE_STOP, "free", tdc_at=2e-9)
+        # Without the TDC, the reference and the logic the free runs read the tank about 0.15 % slow,
+        # more than trap's step error can explain, so they carry them as the closed runs do.
+        low, high = free_runs(env, [(coarse, FINE_LOW), (coarse, FINE_HIGH)], FREE_STOP, "free", tdc_at=2e-9)
         f_low, f_high = (tank_frequency(run, FREE_STOP - SETTLED) for run in (low, high))
         fine_step = (f_high - f_low) / (FINE_HIGH - FINE_LOW)
         log(f"coarse {coarse}: fine {FINE_LOW} {f_low / 1e9:.6f} GHz, fine {FINE_HIGH} "
@@ -383,26 +292,22 @@ def pick_preset(header, netlist, folder, vdd, calibration):
 
 
 def rising(run, node, vdd):
-    return measure.crossings(run["time"], run[node], 0.5 * vdd)
-
-
-def falling(run, node, vdd):
-    return measure.crossings(run["time"], run[node], 0.5 * vdd, rising=False)
+    return bench.crossings(run["time"], run[node], 0.5 * vdd)
 
 
 def main():
-    header, netlist, folder, vdd, corner = environment()
-    os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
-    shutil.copy(LOGIC, os.path.join(folder, LOGIC_LOCAL))
+    env = bench.environment(needs=(COIL, LOGIC))
+    vdd = env.vdd
+    shutil.copy(LOGIC, env.folder / LOGIC_LOCAL)
 
     # PRESET AND FREE RUNS
-    parity, delay = reference_phase(header, netlist, folder, vdd)
-    calibration = [("tdc_cal",) + calibration_deck("tdc_cal", header, netlist, vdd, parity, delay, CAL_OFFSETS)]
-    coarse, fine, fine_step, low, high, calibrated = pick_preset(header, netlist, folder, vdd, calibration)
+    parity, delay = reference_phase(env)
+    calibration = [calibration_deck("tdc_cal", env, parity, delay, CAL_OFFSETS)]
+    coarse, fine, fine_step, low, high, calibrated = pick_preset(env, calibration)
     zero, step = calibrate_tdc(calibrated, vdd)
+    gain = fine_step * T_UPDATE / (F_TARGET * step)
     log(f"TDC zero at clk_ref2 - div64 = {zero * 1e12:+.1f} ps, step {step * 1e12:.2f} ps; loop gain "
-        f"per update G = {fine_step * T_UPDATE / (F_TARGET * step):.3f}")
+        f"per update G = {gain:.3f}")
     share = (fine - FINE_LOW) / (FINE_HIGH - FINE_LOW)
     f_low, f_high = (tank_frequency(run, FREE_STOP - SETTLED) for run in (low, high))
     log(f"preset coarse {coarse} fine {fine}: {(f_low + share * (f_high - f_low)) / 1e9:.6f} GHz "
@@ -439,17 +344,16 @@ def main():
     count_from = aligned - 0.5e-9
     log(f"div64 aligned edge {aligned * 1e9:.4f} ns, tank cycle {cycle}")
 
-    # CLOSED RUNS at +4 and -4 steps
-    jobs = []
+    # CLOSED RUNS at +4 and -4 steps, tracking from the first update
+    decks = []
     starts = {}
     for tag in ("high", "low"):
         target, ref_delay = placements[tag]
         stop = target + (SAMPLES - 1) * T_UPDATE + READ_AFTER + 0.2e-9
-        text, saved = deck(f"closed_{tag}", header, netlist, vdd, coarse, fine, ref_delay,
-                           max(0.1e-9, aligned - TDC_LEAD), target + 3e-9, stop)
-        jobs.append((f"closed_{tag}", text, saved))
+        decks.append(deck(f"closed_{tag}", env, coarse, fine, ref_delay, max(0.1e-9, aligned - TDC_LEAD), stop,
+                          gain))
         starts[tag] = target
-    runs = simulate(jobs, folder)
+    runs = simulate(env.folder, decks)
 
     report(runs, starts, count_from, vdd)
 
@@ -497,4 +401,4 @@ if __name__ == "__main__":
         main()
     except ValueError as error:
         fail(f"measurement failed: {error}")
-    log(f"{CPU_SECONDS[0] / 60:.1f} min CPU in ngspice")
+    log(f"{bench.cpu_minutes():.1f} min CPU in ngspice")

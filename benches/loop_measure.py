@@ -1,31 +1,4 @@
-"""Edge, count and phase measurements of the closed-loop transient."""
-
 import numpy as np
-
-
-def _checked(time, values):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ValueError("waveform needs matching time and value arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise ValueError("waveform holds a non-finite sample")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("waveform time does not increase")
-    return time, values
-
-
-def crossings(time, values, level, rising=True):
-    """Interpolated times where the waveform crosses level in one direction."""
-    time, values = _checked(time, values)
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = values[index], values[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def cycles_per_period(cycle_edges, divided_edges):
@@ -38,18 +11,6 @@ def cycles_per_period(cycle_edges, divided_edges):
         raise ValueError("fewer than two oscillator edges")
     counts = np.searchsorted(cycle_edges, divided_edges)
     return np.diff(counts).astype(int)
-
-
-def frequency(edges):
-    """Mean frequency from a list of same-direction edge times (least-squares slope)."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 3:
-        raise ValueError("fewer than three edges for a frequency")
-    index = np.arange(edges.size)
-    slope = np.polyfit(index, edges, 1)[0]
-    if slope <= 0:
-        raise ValueError("edges do not increase")
-    return 1.0 / slope
 
 
 def phase_errors(reference_edges, feedback_edges, window):

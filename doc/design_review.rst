@@ -248,7 +248,7 @@ Third round: the first loop
      - Met for the DCO on the schematic: the gate common mode returns through a follower and
        0.5 kohm, and the bench reads each frequency once its period moves less than 50 ppm over
        3 ns (row dco_drift, dco bench, `signoff sim` at commit 4e8d380). The loop bench's closed runs from a settled state
-       come with its rework (listed as one-logic).
+       come with its rework.
    * - B3
      - Supply pushing was about 110 MHz/V, so a −40 dBc spur at 78.125 MHz allowed only 14 mV of
        ripple on a rail shared with the logic, the TDC and a switching fine bit line.

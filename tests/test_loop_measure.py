@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import bench  # noqa: E402
 import loop_measure as measure  # noqa: E402
 
 
@@ -22,27 +23,35 @@ def sine(frequency, stop, step=1e-12, phase=0.0):
 
 def test_crossings_of_a_sine():
     time, values = sine(5e9, 2e-9, phase=np.pi / 2)
-    up = measure.crossings(time, values, 0.0)
-    down = measure.crossings(time, values, 0.0, rising=False)
+    up = bench.crossings(time, values, 0.0)
+    down = bench.crossings(time, values, 0.0, rising=False)
     assert np.allclose(up, 150e-12 + 200e-12 * np.arange(10), atol=0.05e-12)
     assert np.allclose(down, 50e-12 + 200e-12 * np.arange(10), atol=0.05e-12)
+
+
+def test_crossings_sample_at_the_level_counts_below():
+    # a logic waveform that rests on the threshold gives one edge each way, not two
+    time = np.arange(6) * 1e-12
+    values = np.array([0.0, 0.6, 1.2, 0.6, 0.0, 0.6])
+    assert np.allclose(bench.crossings(time, values, 0.6), [1e-12], rtol=0, atol=1e-18)
+    assert np.allclose(bench.crossings(time, values, 0.6, rising=False), [3e-12], rtol=0, atol=1e-18)
 
 
 def test_crossings_reject_garbled_input():
     time, values = sine(5e9, 1e-9)
     broken = values.copy()
     broken[40] = np.nan
-    assert raises(measure.crossings, time, broken, 0.0)
-    assert raises(measure.crossings, time[:-1], values, 0.0)
-    assert raises(measure.crossings, time[::-1], values, 0.0)
-    assert raises(measure.crossings, [], [], 0.0)
+    assert raises(bench.crossings, time, broken, 0.0)
+    assert raises(bench.crossings, time[:-1], values, 0.0)
+    assert raises(bench.crossings, time[::-1], values, 0.0)
+    assert raises(bench.crossings, [], [], 0.0)
 
 
 def test_frequency_of_edges():
-    assert abs(measure.frequency(200e-12 * np.arange(50)) - 5e9) < 1e3
-    assert abs(measure.frequency(400e-12 * np.arange(50)) - 2.5e9) < 1e3
-    assert raises(measure.frequency, [1e-9, 2e-9])
-    assert raises(measure.frequency, [3e-9, 2e-9, 1e-9])
+    assert abs(bench.frequency(200e-12 * np.arange(50)) - 5e9) < 1e3
+    assert abs(bench.frequency(400e-12 * np.arange(50)) - 2.5e9) < 1e3
+    assert raises(bench.frequency, [1e-9, 2e-9])
+    assert raises(bench.frequency, [3e-9, 2e-9, 1e-9])
 
 
 def test_cycles_per_period_counts_32_not_16_or_64():

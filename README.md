@@ -115,7 +115,6 @@ doc/dco_tuning.py outside CI.
 | bias | spice/bias.spice | beta multiplier and threshold reference, each with its start-up branch; ib_dco takes from both and stays within 101 to 113 µA over the five corners |
 | outbuf | spice/outbuf.spice | two CML stages with tails set by a replica of the first, AC-coupled self-biased inverters with duty loops, drivers for 50 fF + 20 fF per output |
 | txclk_ctrl | rtl/*.sv | sequencer, counting band search, pipelined PI filter with a first-order sigma-delta on the fine code, dither sequence, trim, lock detection, register block, monitor (below) |
-| txclk_loop | rtl/txclk_loop.sv, locked_decode.sv, pi_filter.sv | decode and PI filter started from preset codes, which the loop bench on transistors still runs (listed as one-logic) |
 
 ## Control logic
 
@@ -285,8 +284,8 @@ s4_residue_1lsb_g013, r4_band_edge_move, cold_ss_hot_restart_late).
 The pending list holds every row of the specification that is not met and every part that is not built
 yet. In short, the behavioural model with its settling run, the noise budget, the flow, the drawn
 dco_core with its analog configuration, three of the four faults and the datasheet are still to
-come, and the loop bench on transistors still runs the first-cut decode and filter of txclk_loop
-rather than txclk_ctrl. The loop bench finds no operating point at ff_cold, so the lock rows that
+come, and the loop bench runs txclk_ctrl without its divider restart, dither and enables wired to
+the transistor blocks, whose ports for them are not built yet (listed as loop-wiring). The loop bench finds no operating point at ff_cold, so the lock rows that
 hold at every corner are open there. The DCO meets its start-up gain, current and drift rows at the
 three corners and at both crossings, but its swing at the low end of the bank is under the plan's
 0.8 V, its common mode sits below the plan's 0.55 to 0.65 V except at ff_cold, and its supply

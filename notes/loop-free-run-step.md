@@ -6,10 +6,12 @@ started within 3 ps of the intended phase, but from then on both closed runs gai
 update on the reference, so the DCO ran near 5.010 GHz. The loop pulled the code down 7 LSB in five
 updates, too little, and run A's TDC reached full scale at samples 4 and 5.
 
-Cause: trapezoidal integration makes an LC tank run slow by about (2 pi f h)^2 / 12, 1.3 % at the 4 ps
-maximum step. The closed runs carry the TDC and the reference, whose edges cut the time step every
-3.2 ns; a mean step some percent shorter moves the simulated frequency by about 0.2 %, which is the
-offset seen. The free runs must therefore see the same edges as the closed runs.
+Cause: we first put it down to the time step. Trapezoidal integration makes an LC tank run slow by about
+(2 pi f h)^2 / 12, and the TDC and reference edges of the closed runs cut the step every 3.2 ns. At the
+4 ps maximum step that error is only 0.13 %, though, so a mean step some percent shorter moves the
+simulated frequency by about 0.01 %, and even a vanishing step would move it by less than the 0.2 %
+seen. What else the TDC, the reference and the logic change in the tank's frequency is still open. The
+free runs must see the same circuit as the closed runs either way.
 
 Fix: the free runs carry the TDC, the reference and the logic (held at the preset), as the closed runs
 do; only the short coarse-band passes leave them out. With the TDC in, fine 64 of band 35 runs at

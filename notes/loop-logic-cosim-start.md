@@ -9,7 +9,9 @@ between the preset search and the free run).
 
 Fix: the d_cosim delay is 100 ps (a flip-flop's clock to output), the deck pulses rst_n high, low,
 high in the first 120 ps, and the logic routes the preset codes straight to its outputs until `run`
-is registered, so the codes no longer wait for a clock edge.
+is registered, so the codes no longer wait for a clock edge. Since the loop deck runs txclk_ctrl, the
+pulse lasts from 4 to 6 ps and a bench wrapper loads the preset codes, the gains and the tracking state
+into the logic's registers as it ends, so the codes again need no clock edge.
 
 Run: behavioural loop deck, free run at coarse 30, fine 141: codes present from 1.05 ns in every run
 (before the fix, at the first clk_ref2 edge); the preset search then predicted the free-running

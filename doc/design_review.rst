@@ -131,8 +131,8 @@ First round
      - Two runs from one preset state either side of the lock point; the correction is half the
        change of their difference.
      - loop bench (correction_ps, row lock_sign)
-     - Met at tt and ss_hot on the schematic: correction 15.14 and 11.87 ps (loop bench,
-       `signoff sim` at commit cafcbd5). Open at ff_cold, where the loop bench finds no operating point (listed). The runs
+     - Met at tt and ss_hot on the schematic: correction 8.56 and 8.29 ps with txclk_ctrl in the
+       loop (loop bench, `signoff sim` at commit 4906eab). Open at ff_cold, where the loop bench finds no operating point (listed). The runs
        start at ±4 steps, not yet at the mid-bin ±4.5 of T4.
    * - R12
      - The CI plan had no time margin.
@@ -378,8 +378,11 @@ Fourth round: verification and CI time
      - serious
      - Ten reference cycles (five updates, 64 ns); the model compared from the first code change on.
      - loop bench first q and code sequence of each run
-     - Open. The loop bench still runs the first-cut txclk_loop without the pipeline; it comes with
-       the loop bench rework (listed as one-logic).
+     - In part. The loop bench runs txclk_ctrl with its pipeline and prints each run's TDC word and
+       fine code an update: at tt the run started high reads q 4, 4, 4, 4, 3, 3 with fine 150, 150,
+       150, 148, 148, 148, and the correction is 8.56 ps against 15.14 with the first-cut logic
+       (`signoff sim` at commits 4906eab and cafcbd5). The runs are still five updates from the
+       aligned edge without the mid-bin start (T4).
    * - U3
      - A 1 µs settling run from 4.5 steps still holds the pull-in in its last microsecond.
      - serious
@@ -392,8 +395,9 @@ Fourth round: verification and CI time
      - moderate
      - Register reset values set by the bench, or a backdoor load at time 0.
      - the loop bench's cost per run
-     - Open. txclk_ctrl's presets are register reset values (COARSE_PRESET, FINE_PRESET); the loop
-       bench that would load them comes with the loop bench rework.
+     - Met. A bench wrapper (benches/loop_logic.sv) loads the codes, the gains scaled by the
+       calibrated G and the tracking state into txclk_ctrl as its reset ends, so the first update
+       already tracks (loop bench at tt and ss_hot, `signoff sim` at commit 4906eab).
    * - U5
      - The DCO's slow settling makes every settled reading cost tens of nanoseconds.
      - serious

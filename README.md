@@ -28,8 +28,8 @@ here is from an extracted layout or from the behavioural model yet. The DCO figu
 `signoff sim signoff/txclk.toml dco --samples 0` at commit 4e8d380, one run a corner, and the
 mismatch figures from `--samples 2` at tt (the CI run takes 16 fixed-seed samples). The TDC figures
 come from the CI run on a clean clone at commit e0984a2 (`.ci/run`, SIGNOFF OPEN), whose TDC netlist
-is unchanged since. The loop figures come from `signoff sim signoff/txclk.toml loop` at commit cafcbd5
-at tt and ss_hot; at ff_cold it stops before its first deck.
+is unchanged since. The loop figures come from `signoff sim signoff/txclk.toml loop` at commit 4906eab
+at tt and ss_hot, with txclk_ctrl in the loop; at ff_cold it stops before its first deck.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
@@ -54,10 +54,11 @@ at tt and ss_hot; at ff_cold it stops before its first deck.
 | clk_ref2 with en low (MHz) | 78.125 | 78.125 | 78.125 | (review: 78.125) |
 | TDC word settled after clk_ref2 rises (ns) | 1.93 | 2.79 | 1.40 | (logic samples at 6.4) |
 | div32 periods counting 32 DCO cycles, both closed runs | 20 of 20 | 20 of 20 | no value | exactly 32 each |
-| correction over ten reference cycles (ps) | 15.14 | 11.87 | no value | at least 1 |
+| correction over ten reference cycles (ps) | 8.56 | 8.29 | no value | at least 1 |
 | lock on transistors (count kept, TDC in range, right sign) | 1 | 1 | no value | 1 |
 | TDC zero at its pins (ps), step in the loop's own calibration (ps) | +125.9, 10.57 | +181.0, 13.43 | no value | |
 | preset code, frequency in the free runs (GHz) | 41/150, 5.00021 | 37/186, 5.00019 | no value | |
+| fine code in the run started high, one value an update | 150, 150, 150, 148, 148, 148 | 186, 186, 186, 183, 184, 183 | no value | |
 
 At the two crossings of the specification's range, which CI does not run, the same DCO bench
 (`--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.14`, commit 4e8d380)
@@ -95,7 +96,10 @@ the drift that both runs share.
 ![Lock transient on transistors at tt](doc/lock_transient.png)
 
 The plot shows the phase error of the two closed runs at tt and half their difference (schematic),
-from the loop bench's run at tt at commit cafcbd5 whose figures stand in the table above.
+from the loop bench's run at tt at commit 4906eab whose figures stand in the table above. The
+pipelined filter changes the code 2.5 updates after the first reading, so three of the five updates
+act inside the window and the correction is about half of what the first-cut logic gave (15.1 ps at
+tt at commit cafcbd5).
 
 ![DCO tuning bands](doc/dco_tuning.png)
 

@@ -11,6 +11,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import bench  # noqa: E402
 import loop_measure as measure  # noqa: E402
 
 T_UPDATE = 12.8e-9
@@ -26,8 +27,8 @@ def read(path):
 
 def phase_per_update(run, vdd):
     time = run["time"]
-    reference = measure.crossings(time, run["v(clk_ref2)"], 0.5 * vdd)
-    feedback = measure.crossings(time, run["v(div64)"], 0.5 * vdd)
+    reference = bench.crossings(time, run["v(clk_ref2)"], 0.5 * vdd)
+    feedback = bench.crossings(time, run["v(div64)"], 0.5 * vdd)
     nearest = np.array([np.min(np.abs(feedback - edge)) for edge in reference])
     reference = reference[nearest < 1e-9][:SAMPLES]
     return measure.phase_errors(reference, feedback, 1e-9)

@@ -14,6 +14,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+# the divider's master latch starts balanced; every deck that holds the divider kicks it one way
+DIVIDER_KICK = "PULSE(0 100u 10p 10p 10p 200p 1)"
 # a d_cosim deck whose logic did not load or stopped runs on with its outputs frozen, so those fail too
 FAILED = re.compile(r"(?im)^.*(\berror\b|\bfatal\b|timestep too small|aborted|simulation interrupted"
                     r"|mismatched xspice/co-simulator|unable to open input file).*$")

@@ -69,7 +69,6 @@ DRIFT_AT = 8e-9
 DRIFT_SPAN = 1e-9
 KICK = "PULSE(0 0.11m 10p 20p 20p 80p 1)"
 KICK_LARGE = "PULSE(0 4m 10p 20p 20p 80p 1)"
-DIVIDER_KICK = "PULSE(0 100u 10p 10p 10p 200p 1)"
 POINTS = 6
 SUPPLY_STEP = 0.03
 LINE_STEP = 0.03
@@ -270,7 +269,7 @@ def transient_deck(header, netlist, coarse, fine, vdd, name, q, terminals, stop=
     saved = " ".join(f"v({node})" for node in probes(terminals)) + " i(vcore)"
     lines = [f"* dco transient {name}"] + circuit(header, netlist, coarse, fine, vdd)
     # the divider's latches start from their balance point: a small kick, as its own bench does
-    lines += [coil("coil", "lp", "ln", q), f"Ikick ln lp {kick}", f"Ikick_div xdivider.mn xdivider.mp {DIVIDER_KICK}",
+    lines += [coil("coil", "lp", "ln", q), f"Ikick ln lp {kick}", f"Ikick_div xdivider.mn xdivider.mp {bench.DIVIDER_KICK}",
               tank_nodeset(vdd),
               ".options method=trap", f".save {saved}", ".control",
               "set wr_singlescale", "set wr_vecnames"]

@@ -64,7 +64,7 @@ def deck(name, env, coarse, fine, ref_delay, tdc_at, stop, gain=None):
         "Xdiv lp ln ib_div vdd div32 div64 vdd 0 divider",
         "* the divider's master latch starts balanced: a small kick sets which way it falls, or the",
         "* tank's start decides it and the first div64 edge moves with the code (ss_hot)",
-        "Ikick_div xdiv.mn xdiv.mp PULSE(0 100u 10p 10p 10p 200p 1)",
+        f"Ikick_div xdiv.mn xdiv.mp {bench.DIVIDER_KICK}",
         "Xbuf lp ln ib_buf vdd clk_p clk_n vdd 0 outbuf",
         "Cload_p clk_p 0 50f",
         "Cload_n clk_n 0 50f",

@@ -294,8 +294,10 @@ hold at every corner are open there. The DCO meets its start-up gain, current an
 three corners and at both crossings, but its swing at the low end of the bank is under the plan's
 0.8 V, its common mode sits below the plan's 0.55 to 0.65 V except at ff_cold, and its supply
 pushing is above the plan's 20 MHz/V except at ff 125 °C (listed as dco-swing, dco-common-mode and
-dco-pushing). The output buffer and the divider work at 0.5 V peak differential at the five corners on the bias block's current, but the divider's margin at ff 125 °C and 4.2 GHz is about 5 % of the DCO's swing there (listed as divider-swing-margin). Each design failure met so far has a short note with its cause and fix in
-notes/.
+dco-pushing). The output buffer and the divider work at 0.5 V peak differential at the five
+corners on the bias block's current, but the divider's margin at ff 125 °C and 4.2 GHz is about 5 %
+of the DCO's swing there (listed as divider-swing-margin). Each design failure met so far has a
+short note with its cause and fix in notes/.
 
 The plan's review findings, each with its covering test and status, are in doc/design_review.rst.
 
@@ -329,19 +331,21 @@ specification that is not built yet.
 
 ## CI time
 
-`.ci/run` took 53 minutes of wall time on a clean clone with 8 cores at commit e0984a2, against an
-aim of 30. The sign-off runs every bench at every corner at once, 8 jobs at a time, so the loop bench
-sets the length:
+`.ci/run` took 43 minutes of wall time on a clean clone with 8 cores at commit dc2fd2b (its own
+wall line says 41), against an aim of 30. The sign-off runs every bench at every corner at once,
+8 jobs at a time, so the loop bench sets the length. Wall minutes are from that run's files, CPU
+minutes from each bench's own log, against the architecture's CI budget a corner:
 
-| bench | runs | wall minutes a run (CI run at e0984a2) | CPU |
-|---|---|---|---|
-| logic | one, no corner | 1.7 | one process |
-| dco | 3 corners, 16 samples at tt | 5.0 to 5.7 a corner, 1.8 to 2.9 a sample | two ngspice at once; 5.9 to 6.5 CPU minutes a corner at commit 4e8d380 |
-| tdc | 3 corners | 11.2 to 12.6 | two ngspice at once |
-| loop | 3 corners | 44.1 at tt, 38.6 at ss_hot (0.7 at ff_cold, where it stops) | two ngspice at once, 70 to 80 CPU minutes a corner |
+| bench | runs | wall minutes a run (CI run at dc2fd2b) | CPU minutes a run | budget (CPU) |
+|---|---|---|---|---|
+| logic | one, no corner | 1.2 | not logged | 3 |
+| dco | 3 corners, 16 samples at tt | 3.6 to 4.1 a corner, 0.9 to 1.2 a sample | 5.3 to 5.7 a corner, 0.72 to 0.86 a sample | 8, 2 a sample |
+| tdc | 3 corners | 10.8 to 12.1 | not logged (two ngspice at once) | 5 |
+| loop | 3 corners | 37.2 at tt, 35.0 at ss_hot (0.5 at ff_cold, where it stops) | 67.4 and 63.1 in ngspice | 95 |
 
-The DCO bench at commit 4e8d380 reads each transient over 13 to 16 ns, 2 ns later than at e0984a2,
-so that the drift 8 ns after start-up ends before the reading begins. The loop bench's two closed runs
-of the whole IP cost about 27 s of CPU per simulated ns at a 4 ps step,
-four times the plan's figure, because the TDC's 888 transistors double the cost of the tank and its
-loads. Its entry allows 100 minutes.
+The tdc bench prints no CPU figure. Its 11 to 12 wall minutes with two ngspice at once, on a
+loaded machine, put it probably over its budget of 5, as the architecture's first-cut figure (8 to
+9) did. The DCO bench at commit 4e8d380 reads each transient over 13 to 16 ns, 2 ns later than at
+e0984a2, so that the drift 8 ns after start-up ends before the reading begins. The loop bench's two
+closed runs of the whole IP cost about 27 s of CPU per simulated ns at a 4 ps step, four times the
+plan's figure, because the TDC's 888 transistors double the cost of the tank and its loads. Its entry allows 100 minutes.

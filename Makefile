@@ -32,7 +32,8 @@ logic:
 # 0.8 and 0.6 V peak differential, the divider at both ends of its input range at 0.6 V and at 5.8 GHz
 # with 0.8 V. Both blocks also run at 0.5 V, a little under the DCO's smallest swing at the low end of
 # its bank, the divider at 4.2 and 5.6 GHz, each at the decks' 0.6 V common mode and at the tank's
-# common mode of the corner. Every case runs, and any failure fails the target.
+# common mode of the corner. Every divider case also runs the deck's restarts. Every case runs, and any
+# failure fails the target.
 crossings:
 	status=0; for corner in ss_cold ff_hot; do \
 	    case $$corner in ss_cold) vcm=0.509 ;; ff_hot) vcm=0.471 ;; esac; \

@@ -217,7 +217,7 @@ def circuit(header, netlist, coarse, fine, vdd):
              f"vsupply vdd 0 {vdd}", f"vcore vdd_dco 0 {vdd}", f"ven en 0 {vdd}",
              "Xbias en ib_dco ib_div ib_buf vdd 0 bias",
              f"Xdco lp ln ib_dco {pins} en vdd_dco 0 dco_core"]
-    lines += ["Xdivider lp ln ib_div en div32 div64 vdd 0 divider", "Cdiv32 div32 0 10f", "Cdiv64 div64 0 10f",
+    lines += ["Xdivider lp ln ib_div en 0 div32 div64 vdd 0 divider", "Cdiv32 div32 0 10f", "Cdiv64 div64 0 10f",
               "Xoutbuf lp ln ib_buf en clk_p clk_n vdd 0 outbuf", "Cclk_p clk_p 0 70f", "Cclk_n clk_n 0 70f"]
     lines += code_sources(coarse, fine, vdd)
     # The divider's dynamic nodes float at DC and the bias enable inverter sits at its trip point

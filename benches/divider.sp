@@ -1,4 +1,4 @@
-divider bench: counts, duty, power and input capacitance on the bias block's current
+divider bench: counts, duty, power, input capacitance and restart on the bias block's current
 * Run with benches/run_block.sh divider CORNER fin=FIN_HZ amp=AMP_V [vcm=V]; it writes header.spice, cells.spice and
 * stimulus.spice (.param fin, amp, vcm) next to a copy of this deck.
 .include header.spice
@@ -10,12 +10,31 @@ divider bench: counts, duty, power and input capacitance on the bias block's cur
 * The TSPC nodes float at DC; without a shunt the operating point can fail at ss and -40 C.
 .options rshunt=1e12
 .param rsrc=140
-.param tstop={8n + 200/fin}
+
+* RESTART TIMES
+* Restarts follow the counting window, 12.8 ns wide like the logic's. Each comes 1/8 of an input
+* period later in the tank's phase than the one before; nbase is even, so they also spread over the
+* CML period, and the spacings of 16, 32 and 48 extra input periods meet the chain at four points
+* of its div64 period. The ninth restart never falls, as when the reference stops.
+.param tin={1/fin}
+.param tw=12.8n
+.param nbase={2*ceil(7.5n*fin)}
+.param trs0={8n + 200*tin}
+.param trs1={trs0 + (nbase + 1.125)*tin}
+.param trs2={trs1 + (nbase + 17.125)*tin}
+.param trs3={trs2 + (nbase + 1.125)*tin}
+.param trs4={trs3 + (nbase + 33.125)*tin}
+.param trs5={trs4 + (nbase + 1.125)*tin}
+.param trs6={trs5 + (nbase + 49.125)*tin}
+.param trs7={trs6 + (nbase + 1.125)*tin}
+.param trs8={trs7 + (nbase + 1.125)*tin}
+.param tstop={trs8 + 1n + 170*tin}
 
 * SUPPLIES
 * The bias block has its own supply, so vdd carries the divider alone.
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
+Vddl vddl 0 {vdd}
 Ven en 0 {vdd}
 
 * BIAS
@@ -32,8 +51,25 @@ Vsn sn 0 SIN({vcm} {-amp/2} {fin})
 Rsp sp inp {rsrc}
 Rsn sn inn {rsrc}
 
+* RESTART FROM THE LOGIC
+* Two kit inverters on the logic's own supply give restart a gate's edges.
+Vrs rs_src 0 PWL(0 0 {trs0} 0 {trs0+40p} {vdd} {trs0+tw} {vdd} {trs0+tw+40p} 0
++ {trs1} 0 {trs1+40p} {vdd} {trs1+tw} {vdd} {trs1+tw+40p} 0
++ {trs2} 0 {trs2+40p} {vdd} {trs2+tw} {vdd} {trs2+tw+40p} 0
++ {trs3} 0 {trs3+40p} {vdd} {trs3+tw} {vdd} {trs3+tw+40p} 0
++ {trs4} 0 {trs4+40p} {vdd} {trs4+tw} {vdd} {trs4+tw+40p} 0
++ {trs5} 0 {trs5+40p} {vdd} {trs5+tw} {vdd} {trs5+tw+40p} 0
++ {trs6} 0 {trs6+40p} {vdd} {trs6+tw} {vdd} {trs6+tw+40p} 0
++ {trs7} 0 {trs7+40p} {vdd} {trs7+tw} {vdd} {trs7+tw+40p} 0
++ {trs8} 0 {trs8+40p} {vdd})
+Xrs1 rs_b rs_src vddl 0 sg13g2_inv_1
+Xrs2 restart rs_b vddl 0 sg13g2_inv_1
+
 * DIVIDER AND LOADS
-Xdiv inp inn ib en div32 div64 vdd 0 divider
+Xdiv inp inn ib en restart div32 div64 vdd 0 divider
+* The master latch is symmetric and starts at its balance point, which a noiseless transient never
+* leaves: 100 uA for 200 ps across mn and mp sets which way it falls, as in the DCO and loop benches.
+Ikick xdiv.mn xdiv.mp PULSE(0 100u 10p 10p 10p 200p 1)
 Cw32 div32 0 10f  ; wire estimate to the counter
 Cw64 div64 0 10f  ; wire estimate to the PFD
 Xff32 q32 q32n div32 q32n vdd vdd 0 sg13g2_dfrbp_1
@@ -50,6 +86,8 @@ Bisn isn 0 V=(v(sn)-v(inn))/rsrc*sin(2*pi*fin*time)
 Bvcn vcn 0 V=(v(inn)-vcm)*cos(2*pi*fin*time)
 Bvsn vsn 0 V=(v(inn)-vcm)*sin(2*pi*fin*time)
 
+.save v(div32) v(div64) v(restart) v(xdiv.gateb) v(vdd) i(vdd) i(vib)
+.save v(ic) v(is) v(vc) v(vs) v(icn) v(isn) v(vcn) v(vsn)
 .tran 4p {tstop}
 
 .control
@@ -129,6 +167,106 @@ echo "pmw = $&pmw"
 echo "ib_ua = $&ib_ua"
 echo "cinp_ff = $&cinp_ff"
 echo "cinn_ff = $&cinn_ff"
+* RESTARTS
+* For each restart: its rise, the one-shot (gateb low), the release (gateb's rise) and the div64
+* rises after the release, in input cycles. The count from the release must be the same for every
+* restart. Where the second rise comes before the next restart, and after the last restart, which
+* stays high, div64 must keep its period.
+echo "restart columns: tank phase, CML phase, one-shot, release to div64 rise (rounded, exact), restart rise to div64 rise, all in input cycles"
+let nrs = 9
+let tnext = r64c
+let ccount = -1
+let cmin = 1e9
+let cmax = -1e9
+let rmin = 1e9
+let rmax = -1e9
+let shotmin = 1e9
+let shotmax = -1e9
+let checked = 0
+let badperiod = 0
+let missing = 0
+let k = 0
+while k < nrs
+  let trs = 0
+  let thold = 0
+  let trel = 0
+  let t64a = 0
+  let t64b = 0
+  let t64c = 0
+  let trsn = 0
+  meas tran trs when v(restart)=0.6 rise=1 td=tnext
+  meas tran thold when v(xdiv.gateb)=0.6 fall=1 td=trs
+  meas tran trel when v(xdiv.gateb)=0.6 rise=1 td=thold
+  meas tran t64a when v(div64)=0.6 rise=1 td=trel
+  meas tran t64b when v(div64)=0.6 rise=2 td=trel
+  if k < nrs - 1
+    meas tran trsn when v(restart)=0.6 rise=1 td=trel
+  else
+    meas tran t64c when v(div64)=0.6 rise=3 td=trel
+  end
+  if ( trs = 0 ) or ( thold = 0 ) or ( trel = 0 ) or ( t64b = 0 ) or ( ( k < nrs - 1 ) and ( trsn = 0 ) )
+    let missing = missing + 1
+  end
+  let rph = trs*fin - floor(trs*fin)
+  let rcml = trs*fin/2 - floor(trs*fin/2)
+  let rshot = (trel - thold)*fin
+  let rexact = (t64a - trel)*fin
+  let rcount = floor(rexact + 0.5)
+  let rrise = (t64a - trs)*fin
+  echo "restart_$&k = $&rph $&rcml $&rshot $&rcount $&rexact $&rrise"
+  if ( ccount >= 0 ) and ( rcount <> ccount )
+    let ccount = -2
+  end
+  if ccount = -1
+    let ccount = rcount
+  end
+  if rexact < cmin
+    let cmin = rexact
+  end
+  if rexact > cmax
+    let cmax = rexact
+  end
+  if rrise < rmin
+    let rmin = rrise
+  end
+  if rrise > rmax
+    let rmax = rrise
+  end
+  if rshot < shotmin
+    let shotmin = rshot
+  end
+  if rshot > shotmax
+    let shotmax = rshot
+  end
+  if ( k = nrs - 1 ) or ( t64b < trsn )
+    let rper = (t64b - t64a)*fin
+    let checked = checked + 1
+    if ( rper < 63.75 ) or ( rper > 64.25 )
+      let badperiod = badperiod + 1
+    end
+  end
+  if k = nrs - 1
+    let held64a = (t64b - t64a)*fin
+    let held64b = (t64c - t64b)*fin
+  end
+  let tnext = trs + 1n
+  let k = k + 1
+end
+echo "restart_count = $&ccount"
+echo "restart_cycles_min = $&cmin"
+echo "restart_cycles_max = $&cmax"
+echo "restart_from_rise_min = $&rmin"
+echo "restart_from_rise_max = $&rmax"
+echo "restart_shot_min = $&shotmin"
+echo "restart_shot_max = $&shotmax"
+echo "restart_periods_checked = $&checked"
+echo "restart_held_p64a = $&held64a"
+echo "restart_held_p64b = $&held64b"
+if missing > 0
+  echo "ERROR: a restart, its one-shot or the div64 rises after it are missing"
+  quit 1
+end
+
 if ( p64min < 63.75 ) or ( p64max > 64.25 ) or ( p32min < 31.75 ) or ( p32max > 32.25 )
   echo "FAIL: wrong division ratio"
   quit 2
@@ -139,6 +277,18 @@ if ( duty32 < 45 ) or ( duty32 > 55 ) or ( duty64 < 45 ) or ( duty64 > 55 )
 end
 if ( cinp_ff > 15 ) or ( cinn_ff > 15 ) or ( pmw > 3 )
   echo "FAIL: input capacitance or power over budget"
+  quit 2
+end
+if ( ccount < 0 ) or ( cmax - cmin > 0.25 )
+  echo "FAIL: the count from a restart's release to the next div64 rise depends on the restart's phase"
+  quit 2
+end
+if ( shotmin < 3.5 ) or ( shotmax > 4.5 )
+  echo "FAIL: the restart one-shot is not two CML cycles"
+  quit 2
+end
+if ( badperiod > 0 ) or ( held64a < 63.75 ) or ( held64a > 64.25 ) or ( held64b < 63.75 ) or ( held64b > 64.25 )
+  echo "FAIL: div64 lost its period after a restart"
   quit 2
 end
 quit 0

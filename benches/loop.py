@@ -61,7 +61,8 @@ def deck(name, env, coarse, fine, ref_delay, tdc_at, stop, gain=None):
         "* OSCILLATOR, DIVIDER, OUTPUT BUFFER",
         "Xdco lp ln ib_dco " + " ".join(BITS_C + BITS_F) + " vdd vdd 0 dco_core",
         "Xcoil lp ln 0 coil l=0.9n q=10",
-        "Xdiv lp ln ib_div vdd div32 div64 vdd 0 divider",
+        "* restart, hold and dither tied low until the logic drives them",
+        "Xdiv lp ln ib_div vdd 0 div32 div64 vdd 0 divider",
         "* the divider's master latch starts balanced: a small kick sets which way it falls, or the",
         "* tank's start decides it and the first div64 edge moves with the code (ss_hot)",
         f"Ikick_div xdiv.mn xdiv.mp {bench.DIVIDER_KICK}",
@@ -160,7 +161,7 @@ def tdc(enable_at):
         f"Vtdc_src tdc_src 0 PULSE(0 {{vdd}} {enable_at} 40p 40p 1 2)",
         "Xtdc1 tdc_b tdc_src vdd 0 sg13g2_inv_1",
         "Xtdc2 en_tdc tdc_b vdd 0 sg13g2_inv_1",
-        "Xtdc ref div64 en_tdc clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
+        "Xtdc ref div64 en_tdc 0 0 0 clk_ref2 " + " ".join(BITS_Q) + " lead vdd 0 tdc",
     ]
     return lines + [f"Cin_{node} {node} 0 2f  $ logic flop input estimate" for node in ["clk_ref2", "lead"] + BITS_Q]
 

@@ -1,276 +1,339 @@
-import concurrent.futures
-import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import bench  # noqa: E402
 import tdc_measure as measure  # noqa: E402
+from bench import fail, log  # noqa: E402
 
-# Two kinds of transient. The first runs with en low and gives the clk_ref2 frequency, then
-# raises en for two cycles to find the PFD's balance point. The sweeps then move the div64 edge each
-# clk_ref2 cycle by a PWL, so one cycle is one point of the transfer: coarse points out to
-# the edge of the PFD's range, fine points 11 ps apart across +-198 ps of the balance point
-# (a pitch that does not divide the step, so the codes fall at every phase of a bin). The
-# negative and positive halves run side by side, each in increasing offset. q and lead are
-# read just before each clk_ref2 falling edge, where the logic registers them; the offset
-# of a cycle is clk_ref2 rise minus div64 rise at the block's pins. step_ps is the inverse
-# least-squares slope of the signed code against the offset inside the range (both sides
-# averaged); tdc_step_span_ps is the same from the first and last thermometer changes.
+# Three transients. The first holds en low for three clk_ref2 cycles (clk_ref2 frequency), then
+# raises it at one div64 offset: four cycles step the dither through its levels, each level's shift
+# is the move of the PFD's balance point (pin offset less the interval between up and down), and the
+# vernier step is estimated from the first and last taps of both lines. It ends with a restart:
+# hold rises after a clk_ref2 rise, div64 stays low across the next rise, hold falls at the rise
+# after, and div64 returns at the offset it had; the first reading after the release must repeat
+# the one before the restart, and the PFD outputs must stay low while held.
+# The two sweeps then move the div64 edge each clk_ref2 cycle by a PWL, so one cycle is one point of
+# the transfer: a fine sweep at a fifth of the estimated step within +-60 ps of the balance point,
+# sparser points out past the end of the range, and coarse points out to +-11 ns. The negative and
+# positive halves run side by side, each in increasing offset. q and lead are read just before each
+# clk_ref2 falling edge, where the logic registers them; the offset of a cycle is clk_ref2 rise
+# minus div64 rise at the block's pins. step_ps is the inverse least-squares slope of the signed
+# code against the offset inside the range (both sides averaged); tdc_step_span_ps is the same
+# from the changes to codes 2 and 12. The bins are read from the fine sweep alone.
 
-ROOT = pathlib.Path.cwd()
 PERIOD = 12.8e-9
 REF_DELAY = 0.48e-9
 EDGE = 40e-12
 LEAD_IN = 1
-FINE_PITCH = 11e-12
-FINE_SPAN = 198e-12
+FINE_SPAN = 60e-12
+FINE_SHARE = 0.2
+OUTER_SHARE = 0.9
+OUTER_END = 12.5
 COARSE = (0.3e-9, 2.2e-9, 4.5e-9, 8.0e-9, 11.0e-9)
 SAMPLE_BEFORE_FALL = 100e-12
+HOLD_AFTER_RISE = 0.5e-9
 OPTIONS = ".options method=trap reltol=1e-4"
 T_MAX = "500p"
+LOAD_Q = "8f"
+LOAD_CLOCK = "25f"
 
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 OUTPUTS = [f"q{k}" for k in range(12)] + ["lead"]
+PORTS = "ref div64 en hold dither0 dither1 clk_ref2 " + " ".join(OUTPUTS) + " vdd 0"
+TAPS = ["xdut.s0", "xdut.s10", "xdut.f0", "xdut.f10"]
+TAP_STAGES = 10
+
+# setup run: cycles with en low, dither levels, the reading before the restart, the restart
+EN_LOW_CYCLES = 3
+DITHER_CYCLES = 4
+BEFORE = EN_LOW_CYCLES + DITHER_CYCLES
+HELD = (BEFORE + 1, BEFORE + 2)
+AFTER = BEFORE + 3
+SETUP_CYCLES = AFTER + 1
 
 
-def log(message):
-    print(message, file=sys.stderr)
+def first_rise():
+    """Planned clk_ref2 rise of cycle 0: the ref source's first fall plus the buffer and the flop."""
+    return REF_DELAY + 0.44e-9
 
 
-def fail(message):
-    log(f"tdc bench: {message}")
-    sys.exit(1)
+def pwl(points):
+    return "PWL(" + " ".join(f"{t * 1e9:.6f}n {v}" for t, v in points) + ")"
 
 
-def environment():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        fail(f"environment variable {missing} not set")
-    for path in (header, netlist):
-        if not pathlib.Path(path).is_file():
-            fail(f"file missing: {path}")
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI:
-        osdi = pathlib.Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi" / name
-        if not osdi.is_file():
-            fail(f"OSDI model missing: {osdi}")
-        lines.append(f"osdi {osdi}")
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text("\n".join(lines) + "\n")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", pathlib.Path(header).read_text(), re.M)
-        if not match:
-            fail("supply voltage not found in SIGNOFF_VDD or the header")
-        vdd = float(match.group(1))
-    return header, netlist, workdir, vdd
+def div64_source(falls, t_stop):
+    """Source for the kit inverter in front of div64: each fall makes a div64 rise."""
+    points = [(0.0, "{vdd}")]
+    for fall in falls:
+        points += [(fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, "0"),
+                   (fall + PERIOD / 2 - EDGE / 2, "0"), (fall + PERIOD / 2 + EDGE / 2, "{vdd}")]
+    points.append((t_stop, points[-1][1]))
+    return pwl(points)
+
+
+def level_source(changes, t_stop, start=0):
+    """A logic input from 0 or vdd, switching at the given (time, level) pairs."""
+    value = "{vdd}" if start else "0"
+    points = [(0.0, value)]
+    for time, level in changes:
+        points += [(time, value)]
+        value = "{vdd}" if level else "0"
+        points += [(time + EDGE, value)]
+    points.append((t_stop, value))
+    return pwl(points)
 
 
 # DECKS
-def deck(title, header, netlist, div64_source, en, t_stop, probes):
-    loads = "\n".join(f"Xload_{name} load_{name} {name} vdd 0 sg13g2_inv_1\nCw_{name} {name} 0 5f"
-                      for name in OUTPUTS)
-    return f"""{title}
-.include {header}
-.include {netlist}
+def deck(env, name, falls, t_stop, en, hold, dither0, dither1, probes):
+    loads = "\n".join(f"C{o} {o} 0 {LOAD_Q}" for o in OUTPUTS)
+    saved = " ".join(probes)
+    return f"""tdc bench: {name}
+.include {env.header}
+.include {env.netlist}
 {OPTIONS}
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {{vdd}}
 Vref ref_source 0 PULSE({{vdd}} 0 {REF_DELAY * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(PERIOD / 4 - EDGE) * 1e9:.4f}n {PERIOD / 2 * 1e9:.4f}n)
 Xref_drive ref ref_source vdd 0 sg13g2_inv_1
-Vdiv64 div64_source 0 {div64_source}
+Vdiv64 div64_source 0 {div64_source(falls, t_stop)}
 Xdiv64_drive div64 div64_source vdd 0 sg13g2_inv_1
 Ven en 0 {en}
+Vhold hold 0 {hold}
+Vdither0 dither0 0 {dither0}
+Vdither1 dither1 0 {dither1}
 
 * BLOCK AND LOADS
-Xdut ref div64 en clk_ref2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 lead vdd 0 tdc
-Xload_clk load_clk clk_ref2 vdd 0 sg13g2_buf_4
-Cw_clk clk_ref2 0 20f
+* logic inputs and their wires as capacitors: a flop's D pin and 5 fF, the clock tree's first buffer and 20 fF
+Xdut {PORTS} tdc
+Cclk clk_ref2 0 {LOAD_CLOCK}
 {loads}
 
 .ic v(xdut.ref2)=0
 .tran 10p {t_stop * 1e9:.4f}n 0 {T_MAX} uic
+.save {saved}
 .control
+set wr_singlescale
+set wr_vecnames
 run
-wrdata wave.txt {" ".join(probes)}
+wrdata {name}.txt {saved}
 rusage all
 .endc
 .end
 """
 
 
-def pwl(falls, t_stop, vdd_name="{vdd}"):
-    """Source for the kit inverter in front of div64: each fall makes a div64 rise."""
-    points = [(0.0, vdd_name)]
-    for fall in falls:
-        points += [(fall - EDGE / 2, vdd_name), (fall + EDGE / 2, "0"),
-                   (fall + PERIOD / 2 - EDGE / 2, "0"), (fall + PERIOD / 2 + EDGE / 2, vdd_name)]
-    points.append((t_stop, points[-1][1]))
-    return "PWL(" + " ".join(f"{t * 1e9:.6f}n {v}" for t, v in points) + ")"
+def read(env, name, probes):
+    waves = bench.waveforms(env.folder / f"{name}.txt", [measure.label(p) for p in probes])
+    # ngspice writes the last time point twice
+    keep = np.concatenate([[True], np.diff(waves["time"]) > 0])
+    return {key: values[keep] for key, values in waves.items()}
 
 
-def simulate(folder, text, probes):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text((folder.parent / ".spiceinit").read_text())
-    (folder / "deck.cir").write_text(text)
-    with open(folder / "deck.log", "w") as output:
-        result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT)
-    logtext = (folder / "deck.log").read_text(errors="replace")
-    wave = folder / "wave.txt"
-    if result.returncode != 0 or not wave.is_file() or re.search(r"^\s*Error", logtext, re.M | re.I):
-        fail(f"simulation failed in {folder} (see deck.log)")
-    data = np.loadtxt(wave, ndmin=2)
-    if data.shape[1] != 2 * len(probes) or data.shape[0] < 10:
-        fail(f"waveform incomplete in {folder}")
-    cpu = re.search(r"Total analysis time \(seconds\) = ([0-9.]+)", logtext)
-    log(f"{folder.name}: {data.shape[0]} points, {float(cpu.group(1)) if cpu else float('nan'):.0f} s")
-    time = data[:, 0]
-    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(probes)}
+def cycle_reading(time, waves, rise, fall, half):
+    """Bits and lead just before the clk_ref2 fall, and when the outputs last and first moved."""
+    sample = np.searchsorted(time, fall - SAMPLE_BEFORE_FALL)
+    bits = [int(waves[o][sample] > half) for o in OUTPUTS]
+    window = (time > rise) & (time < fall)
+    settle, hold = 0.0, PERIOD
+    for o in OUTPUTS:
+        level = waves[o][window] > half
+        change = np.nonzero(level[1:] != level[:-1])[0]
+        if change.size:
+            settle = max(settle, time[window][change[-1] + 1] - rise)
+            hold = min(hold, time[window][change[0] + 1] - rise)
+    return bits[:12], bits[12], settle, hold
 
 
-def names(probes):
-    return [re.sub(r"^[iv]\((.*)\)$", r"\1", p) for p in probes]
-
-
-# MEASUREMENTS
-def idle_run(header, netlist, workdir, vdd):
-    """en low, then high for two cycles: clk_ref2 frequency with en low, the PFD's balance point."""
-    cycles = 6
-    t_en = 4 * PERIOD - 3e-9
-    t_stop = cycles * PERIOD
-    falls = [REF_DELAY + 0.2e-9 + k * PERIOD for k in range(cycles)]
-    en = f"PWL(0 0 {t_en * 1e9:.4f}n 0 {(t_en + EDGE) * 1e9:.4f}n {{vdd}})"
-    probes = ["v(clk_ref2)", "v(div64)", "v(div64_source)", "v(xdut.up)", "v(xdut.down)", "i(Vdd)"]
-    text = deck("tdc bench: en low, then balance", header, netlist, pwl(falls, t_stop), en, t_stop, probes)
-    time, wave = simulate(workdir / "idle", text, probes)
-    wave = dict(zip(names(probes), wave.values()))
-    half = vdd / 2
+def clock_edges(time, waves, half, label):
     try:
-        clk = measure.crossings(time, wave["clk_ref2"], half)
-        frequency = measure.frequency_mhz(clk[(clk > PERIOD / 2) & (clk < t_en)])
-        div = measure.crossings(time, wave["div64"], half)
-        source = measure.crossings(time, wave["div64_source"], half, rising=False)
-        div_drive = measure.delays(source, div)
-        up = measure.crossings(time, wave["xdut.up"], half)
-        down = measure.crossings(time, wave["xdut.down"], half)
-        keep = (time > PERIOD) & (time < t_en)
-        power = measure.mean_power(time[keep], wave["Vdd"][keep], vdd)
-    except ValueError as error:
-        fail(f"en-low run: {error}")
-    # PFD balance: the pin offset less the interval between the PFD outputs
-    balance = []
-    for rise in clk[clk > t_en + 1e-9]:
-        edge, first, second = (x[np.abs(x - rise) < 2e-9] for x in (div, up, down))
-        if edge.size == first.size == second.size == 1:
-            balance.append((rise - edge[0]) - (second[0] - first[0]))
-    if not balance:
-        fail("en-low run: no PFD output edges once en was raised")
-    return {"frequency": frequency, "first_clk": clk[0], "balance": float(np.median(balance)),
-            "div_drive": div_drive, "power": power}
-
-
-def sweep_offsets(balance):
-    fine = np.arange(-FINE_SPAN, FINE_SPAN + 1e-15, FINE_PITCH)
-    negative = [-c for c in COARSE[::-1]] + [f for f in fine if f < 0]
-    positive = [f for f in fine if f >= 0] + list(COARSE)
-    return [balance + o for o in negative], [balance + o for o in positive]
-
-
-def sweep_run(header, netlist, workdir, vdd, idle, offsets, label):
-    """One PWL transient: cycle n has div64 rising offsets[n] before clk_ref2."""
-    schedule = [offsets[0]] * LEAD_IN + list(offsets)
-    first = 1
-    clk_times = [idle["first_clk"] + (first + n) * PERIOD for n in range(len(schedule))]
-    falls = [c - o - idle["div_drive"] for c, o in zip(clk_times, schedule)]
-    t_stop = clk_times[-1] + PERIOD / 2 + 0.3e-9
-    probes = ["v(clk_ref2)", "v(div64)", "i(Vdd)"] + [f"v({o})" for o in OUTPUTS]
-    text = deck(f"tdc bench: transfer {label}", header, netlist, pwl(falls, t_stop), "{vdd}", t_stop, probes)
-    time, wave = simulate(workdir / label, text, probes)
-    wave = dict(zip(names(probes), wave.values()))
-    half = vdd / 2
-    try:
-        clk = measure.crossings(time, wave["clk_ref2"], half)
-        clk_fall = measure.crossings(time, wave["clk_ref2"], half, rising=False)
-        div = measure.crossings(time, wave["div64"], half)
+        rises = bench.crossings(time, waves["clk_ref2"], half)
+        falls = bench.crossings(time, waves["clk_ref2"], half, rising=False)
+        div = bench.crossings(time, waves["div64"], half)
     except ValueError as error:
         fail(f"{label}: {error}")
-    rows = []
-    for n, (planned, offset) in enumerate(zip(clk_times, schedule)):
-        rise = clk[np.abs(clk - planned) < 1e-9]
-        if rise.size != 1:
-            fail(f"{label}: clk_ref2 rise {n} not where the en-low run put it")
-        rise = rise[0]
-        target = rise - offset
-        edge = div[np.abs(div - target) < 1e-9]
-        fall = clk_fall[(clk_fall > rise) & (clk_fall < rise + PERIOD)]
-        if edge.size != 1 or fall.size != 1:
-            fail(f"{label}: div64 edge or clk_ref2 fall of cycle {n} missing")
-        sample = np.searchsorted(time, fall[0] - SAMPLE_BEFORE_FALL)
-        bits = [int(wave[o][sample] > half) for o in OUTPUTS]
-        window = (time > rise) & (time < fall[0])
-        settle, hold = 0.0, PERIOD
-        for o in OUTPUTS:
-            level = wave[o][window] > half
-            change = np.where(level[1:] != level[:-1])[0]
-            if change.size:
-                settle = max(settle, time[window][change[-1] + 1] - rise)
-                hold = min(hold, time[window][change[0] + 1] - rise)
-        rows.append((rise - edge[0], bits[:12], bits[12], settle, hold))
-    keep = time > clk_times[LEAD_IN] - 1e-9
+    return rises, falls, div
+
+
+def cycle_edges(rises, falls, div, planned, offset, label, n):
+    rise = rises[np.abs(rises - planned) < 1e-9]
+    if rise.size != 1:
+        fail(f"{label}: clk_ref2 rise {n} not where the first run put it")
+    rise = rise[0]
+    fall = falls[(falls > rise) & (falls < rise + PERIOD)]
+    if fall.size != 1:
+        fail(f"{label}: clk_ref2 fall of cycle {n} missing")
+    edge = None
+    if offset is not None:
+        edge = div[np.abs(div - (rise - offset)) < 1e-9]
+        if edge.size != 1:
+            fail(f"{label}: div64 edge of cycle {n} missing")
+        edge = edge[0]
+    return rise, fall[0], edge
+
+
+# SETUP RUN
+def setup_run(env):
+    rise0 = first_rise()
+    plan = [rise0 + n * PERIOD for n in range(SETUP_CYCLES)]
+    t_stop = plan[-1] + PERIOD / 2 + 0.3e-9
+    offset = 0.26e-9
+    present = [n for n in range(SETUP_CYCLES) if n not in HELD]
+    falls = [plan[n] - offset for n in present]
+    t_en = plan[EN_LOW_CYCLES] - 3e-9
+    levels = {EN_LOW_CYCLES + d: d for d in range(DITHER_CYCLES)}
+    # the logic steps the dither on the clk_ref2 fall before the edge it delays
+    change = PERIOD / 2 - 0.3e-9
+    dither0 = [(plan[n] - change, d & 1) for n, d in levels.items()] + [(plan[BEFORE] - change, 0)]
+    dither1 = [(plan[n] - change, d >> 1) for n, d in levels.items()] + [(plan[BEFORE] - change, 0)]
+    hold = [(plan[HELD[0]] + HOLD_AFTER_RISE, 1), (plan[HELD[1]] + HOLD_AFTER_RISE, 0)]
+    probes = (["v(clk_ref2)", "v(div64)", "v(div64_source)", "v(xdut.up)", "v(xdut.down)", "i(vdd)"]
+              + [f"v({t})" for t in TAPS] + [f"v({o})" for o in OUTPUTS])
+    text = deck(env, "setup", falls, t_stop, level_source([(t_en, 1)], t_stop), level_source(hold, t_stop),
+                level_source(dither0, t_stop), level_source(dither1, t_stop), probes)
+    bench.run_deck(env.folder, "setup", text)
+    waves = read(env, "setup", probes)
+    time, half = waves["time"], env.vdd / 2
+    rises, clk_falls, div = clock_edges(time, waves, half, "setup")
     try:
-        power = measure.mean_power(time[keep], wave["Vdd"][keep], vdd)
+        frequency = bench.frequency(rises[(rises > plan[0] - 1e-9) & (rises < t_en)]) * 1e-6
+        source = bench.crossings(time, waves["div64_source"], half, rising=False)
+        drive = measure.delays(source, div)
+        up = bench.crossings(time, waves["xdut.up"], half)
+        down = bench.crossings(time, waves["xdut.down"], half)
+        taps = {t: bench.crossings(time, waves[t], half) for t in TAPS}
+        keep = (time > plan[0]) & (time < t_en)
+        power_en_low = measure.mean_power(time[keep], waves["vdd"][keep], env.vdd)
+    except ValueError as error:
+        fail(f"setup: {error}")
+
+    # balance and step at each dither level
+    balance, steps = {}, []
+    for n, level in levels.items():
+        rise, _, edge = cycle_edges(rises, clk_falls, div, plan[n], offset, "setup", n)
+        try:
+            balance[level] = measure.balance(rise, edge, up, down)
+            steps.append(measure.line_step(*(taps[t] for t in TAPS), rise, TAP_STAGES))
+        except ValueError as error:
+            fail(f"setup, cycle {n}: {error}")
+    step = float(np.mean(steps))
+
+    # restart under hold
+    readings = {}
+    for n in (BEFORE, AFTER):
+        rise, fall, _ = cycle_edges(rises, clk_falls, div, plan[n], offset, "setup", n)
+        bits, lead, _, _ = cycle_reading(time, waves, rise, fall, half)
+        readings[n] = int(measure.signed_code([bits], [lead])[0])
+    held_from = plan[HELD[0]] + HOLD_AFTER_RISE + 0.3e-9
+    held_to = clk_falls[clk_falls > plan[HELD[1]]][0]
+    pfd_edges = int(np.sum((up > held_from) & (up < held_to)) + np.sum((down > held_from) & (down < held_to)))
+    first, _, _ = cycle_edges(rises, clk_falls, div, plan[0], None, "setup", 0)
+    return {"first": first, "frequency": frequency, "drive": drive, "power_en_low": power_en_low, "balance": balance,
+            "step": step, "readings": readings, "pfd_edges": pfd_edges}
+
+
+# SWEEPS
+def sweep_offsets(zero, step):
+    pitch = FINE_SHARE * step
+    count = int(np.floor(FINE_SPAN / pitch + 1e-9))
+    fine = pitch * np.arange(-count, count + 1)
+    outer = []
+    position = FINE_SPAN
+    while position + OUTER_SHARE * step <= OUTER_END * step:
+        position += OUTER_SHARE * step
+        outer.append(position)
+    negative = [-c for c in COARSE[::-1]] + [-o for o in outer[::-1]] + [f for f in fine if f < 0]
+    positive = [f for f in fine if f >= 0] + outer + list(COARSE)
+    window = (zero - FINE_SPAN - 1e-15, zero + FINE_SPAN + 1e-15)
+    return [zero + o for o in negative], [zero + o for o in positive], window
+
+
+def sweep_deck(env, setup, offsets, label):
+    schedule = [offsets[0]] * LEAD_IN + list(offsets)
+    plan = [setup["first"] + (1 + n) * PERIOD for n in range(len(schedule))]
+    falls = [c - o - setup["drive"] for c, o in zip(plan, schedule)]
+    t_stop = plan[-1] + PERIOD / 2 + 0.3e-9
+    probes = ["v(clk_ref2)", "v(div64)", "i(vdd)"] + [f"v({o})" for o in OUTPUTS]
+    text = deck(env, label, falls, t_stop, "{vdd}", "0", "0", "0", probes)
+    return (label, text), (label, schedule, plan, probes)
+
+
+def sweep_rows(env, label, schedule, plan, probes):
+    waves = read(env, label, probes)
+    time, half = waves["time"], env.vdd / 2
+    rises, falls, div = clock_edges(time, waves, half, label)
+    rows = []
+    for n, (planned, offset) in enumerate(zip(plan, schedule)):
+        rise, fall, edge = cycle_edges(rises, falls, div, planned, offset, label, n)
+        bits, lead, settle, hold = cycle_reading(time, waves, rise, fall, half)
+        rows.append((rise - edge, bits, lead, settle, hold))
+    keep = time > plan[LEAD_IN] - 1e-9
+    try:
+        power = measure.mean_power(time[keep], waves["vdd"][keep], env.vdd)
     except ValueError as error:
         fail(f"{label}: {error}")
     return rows[LEAD_IN:], power
 
 
 def main():
-    header, netlist, workdir, vdd = environment()
-    idle = idle_run(header, netlist, workdir, vdd)
-    log(f"clk_ref2 first rise {idle['first_clk'] * 1e9:.3f} ns, balance estimate "
-        f"{idle['balance'] * 1e12:.0f} ps, idle power {idle['power'] * 1e3:.3f} mW")
-    negative, positive = sweep_offsets(idle["balance"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(sweep_run, header, netlist, workdir, vdd, idle, offsets, label)
-                for offsets, label in ((negative, "negative"), (positive, "positive"))]
-        results = [job.result() for job in jobs]
+    env = bench.environment()
+    setup = setup_run(env)
+    zero, step = setup["balance"][0], setup["step"]
+    log(f"clk_ref2 with en low {setup['frequency']:.4f} MHz, {setup['power_en_low'] * 1e3:.3f} mW; "
+        f"balance {zero * 1e12:.1f} ps; step from the lines {step * 1e12:.2f} ps")
+    log("dither balance (ps): " + " ".join(f"{d}:{b * 1e12:.2f}" for d, b in sorted(setup["balance"].items())))
+    log(f"restart: code {setup['readings'][BEFORE]:+d} before, {setup['readings'][AFTER]:+d} after; "
+        f"{setup['pfd_edges']} PFD edges while held")
+    log(f"CPU after the setup run {bench.cpu_minutes():.2f} min")
+
+    negative, positive, window = sweep_offsets(zero, step)
+    jobs, plans = zip(*(sweep_deck(env, setup, offsets, label)
+                        for offsets, label in ((negative, "negative"), (positive, "positive"))))
+    bench.run_decks(env.folder, list(jobs))
+    results = [sweep_rows(env, *plan) for plan in plans]
+    log(f"CPU {bench.cpu_minutes():.2f} min, {len(negative) + len(positive) + 2 * LEAD_IN + SETUP_CYCLES} cycles")
+
     rows = results[0][0] + results[1][0]
     offsets = np.array([r[0] for r in rows])
     try:
         codes = measure.signed_code([r[1] for r in rows], [r[2] for r in rows])
         reversals = measure.reversals(offsets, codes)
-        step = measure.mean_step(offsets, codes)
+        mean_step = measure.mean_step(offsets, codes)
         found = measure.thresholds(offsets, codes)
         span = measure.step_from_thresholds(found)
+        inside = (offsets >= window[0]) & (offsets <= window[1])
+        bins = measure.bins(offsets[inside], codes[inside])
     except ValueError as error:
         fail(f"transfer: {error}")
+    if not bins:
+        fail("transfer: no whole bin inside the fine window")
     order = np.argsort(offsets)
     for i in order:
-        log(f"offset {offsets[i] * 1e12:9.1f} ps  code {codes[i]:+3d}  "
+        log(f"offset {(offsets[i] - zero) * 1e12:+9.1f} ps  code {codes[i]:+3d}  "
             f"{''.join(map(str, rows[i][1]))}  settle {rows[i][3] * 1e9:.2f} ns")
-    inside = np.abs(codes) < 12
-    zero = 0.5 * (offsets[codes < 0].max() + offsets[codes > 0].min())
-    log(f"sign change at {zero * 1e12:.1f} ps; thresholds (ps): "
-        + " ".join(f"{k:+d}:{v * 1e12:.0f}" for k, v in sorted(found.items())))
-    settle = max(r[3] for r, keep in zip(rows, inside) if keep) if inside.any() else float("nan")
+    log("bins (ps): " + " ".join(f"{c:+d}:{w * 1e12:.1f}" for c, w in bins))
+    log("thresholds from the balance (ps): "
+        + " ".join(f"{k:+d}:{(v - zero) * 1e12:.0f}" for k, v in sorted(found.items())))
+    in_range = np.abs(codes) < 12
+    settle = max(r[3] for r, keep in zip(rows, in_range) if keep) if in_range.any() else float("nan")
     hold = min(r[4] for r in rows)
     log(f"outputs change from {hold * 1e12:.0f} ps after a clk_ref2 rise; in range they settle by "
         f"{settle * 1e9:.2f} ns, at most {max(r[3] for r in rows) * 1e9:.2f} ns")
     power = np.mean([results[0][1], results[1][1]])
-    print(f"step_ps = {step * 1e12:.3f}")
+    widths = [w for _, w in bins]
+    print(f"step_ps = {mean_step * 1e12:.3f}")
     print(f"tdc_step_span_ps = {span * 1e12:.3f}")
     print(f"tdc_reversals = {reversals}")
-    print(f"clk_ref2_en0_mhz = {idle['frequency']:.4f}")
+    print(f"bin_min_ps = {min(widths) * 1e12:.2f}")
+    print(f"bin_max_ps = {max(widths) * 1e12:.2f}")
+    print(f"zero_ps = {zero * 1e12:.1f}")
+    for level in range(1, DITHER_CYCLES):
+        print(f"dither_{level}_steps = {(setup['balance'][level] - zero) / mean_step:.3f}")
+    print(f"hold_code_error = {abs(setup['readings'][AFTER] - setup['readings'][BEFORE])}")
+    print(f"hold_pfd_edges = {setup['pfd_edges']}")
+    print(f"clk_ref2_en0_mhz = {setup['frequency']:.4f}")
     print(f"tdc_settle_ns = {settle * 1e9:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
 

@@ -1,4 +1,11 @@
+import re
+
 import numpy as np
+
+
+def label(probe):
+    """Waveform name of an ngspice probe: v(node) and i(source) lose their brackets."""
+    return re.sub(r"^[iv]\((.*)\)$", r"\1", probe)
 
 
 def _waveform(time, signal):
@@ -11,29 +18,6 @@ def _waveform(time, signal):
     if np.any(np.diff(time) <= 0):
         raise ValueError("time does not increase")
     return time, signal
-
-
-def crossings(time, signal, level, rising=True):
-    """Interpolated times at which signal crosses level in the given direction."""
-    time, signal = _waveform(time, signal)
-    above = signal >= level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = signal[index], signal[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def frequency_mhz(edges):
-    """Mean frequency of a list of rising edge times, in MHz."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
-        raise ValueError("fewer than three edges")
-    if np.any(np.diff(edges) <= 0):
-        raise ValueError("edges out of order")
-    return (edges.size - 1) / (edges[-1] - edges[0]) * 1e-6
 
 
 def delays(sources, targets, limit=1e-9):
@@ -136,3 +120,65 @@ def step_from_thresholds(found, first=2, last=12):
             raise ValueError("a threshold is missing")
         spans.append(sign * (b - a) / (last - first))
     return float(np.mean(spans))
+
+
+def balance(rise, edge, up, down, limit=2e-9):
+    """Pin offset (clk_ref2 rise less div64 rise) at which the PFD outputs would rise together: the
+    offset of the cycle less the interval from up to down, both taken within limit of the rise."""
+    up = np.asarray(up, dtype=float)
+    down = np.asarray(down, dtype=float)
+    first = up[np.abs(up - rise) < limit]
+    second = down[np.abs(down - rise) < limit]
+    if first.size != 1 or second.size != 1:
+        raise ValueError("not one up and one down edge near the clk_ref2 rise")
+    return (rise - edge) - (second[0] - first[0])
+
+
+def line_step(slow_first, slow_last, fast_first, fast_last, rise, stages, limit=3e-9):
+    """Vernier step from the first and last taps of both lines: the slow line's delay over the
+    stages between them less the fast line's, a stage at a time. Each tap's rising edge is the
+    first within limit after rise less limit."""
+    found = []
+    for edges in (slow_first, slow_last, fast_first, fast_last):
+        edges = np.asarray(edges, dtype=float)
+        near = edges[(edges > rise - limit) & (edges < rise + limit)]
+        if near.size == 0:
+            raise ValueError("a vernier tap did not rise near the clk_ref2 rise")
+        found.append(near[0])
+    slow = found[1] - found[0]
+    fast = found[3] - found[2]
+    if not (slow > 0 and fast > 0):
+        raise ValueError("a line's last tap rose before its first")
+    return (slow - fast) / stages
+
+
+def bins(offsets, codes):
+    """(code, width) of every bin whose two edges lie inside the sweep, in order of code.
+
+    The lower edge of code c is where the signed code first reaches c as the offset grows (the
+    midpoint of the two sweep points that bracket it), the upper edge where it first reaches the
+    next code. A code skipped over has a width of zero. Code 0 is no bin: every measured interval
+    reads at least one step, so the next code after -1 is +1 and their common edge is the zero.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    codes = np.asarray(codes, dtype=int)
+    if offsets.ndim != 1 or offsets.shape != codes.shape or offsets.size < 2:
+        raise ValueError("offsets and codes missing or of unequal lengths")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets not finite")
+    order = np.argsort(offsets, kind="stable")
+    offsets, codes = offsets[order], codes[order]
+
+    def reach(level):
+        index = np.nonzero((codes[:-1] < level) & (codes[1:] >= level))[0]
+        return 0.5 * (offsets[index[0]] + offsets[index[0] + 1]) if index.size else None
+
+    found = []
+    for code in range(int(codes.min()) + 1, int(codes.max())):
+        following = 1 if code == -1 else code + 1
+        if code == 0 or following > codes.max():
+            continue
+        low, high = reach(code), reach(following)
+        if low is not None and high is not None:
+            found.append((code, high - low))
+    return found

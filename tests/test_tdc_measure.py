@@ -31,13 +31,10 @@ def sweep():
     return np.sort(np.concatenate([fine, coarse]))
 
 
-def test_crossings_and_frequency_of_a_clock():
-    time = np.arange(0, 100e-9, 5e-12)
-    clock = 0.6 + 0.6 * np.sign(np.sin(2 * math.pi * 78.125e6 * time + 0.1))
-    rises = measure.crossings(time, clock, 0.6)
-    assert abs(measure.frequency_mhz(rises) - 78.125) < 0.05
-    falls = measure.crossings(time, clock, 0.6, rising=False)
-    assert abs(falls[falls > rises[0]][0] - rises[0] - 6.4e-9) < 20e-12
+def test_probe_labels():
+    assert measure.label("v(xdut.up)") == "xdut.up"
+    assert measure.label("i(vdd)") == "vdd"
+    assert measure.label("clk_ref2") == "clk_ref2"
 
 
 def test_delays_pair_each_edge_with_the_one_before():
@@ -85,13 +82,47 @@ def test_one_wrong_lead_is_one_reversal():
     assert measure.reversals(offsets, measure.signed_code(bits, lead)) == 1
 
 
+def test_balance_takes_the_pfd_interval_off_the_offset():
+    rise, edge = 100e-9, 99.85e-9
+    up, down = [12e-9, 99.95e-9, 112e-9], [100.03e-9]
+    assert abs(measure.balance(rise, edge, up, down) - (150e-12 - 80e-12)) < 1e-16
+    assert abs(measure.balance(rise, edge, [100.03e-9], [99.95e-9]) - (150e-12 + 80e-12)) < 1e-16
+
+
+def test_step_from_the_line_taps():
+    rise = 50e-9
+    slow = rise + 0.3e-9 + 90e-12 * np.arange(11)
+    fast = rise + 0.35e-9 + 80e-12 * np.arange(11)
+    step = measure.line_step([slow[0] - 12.8e-9, slow[0]], [slow[10]], [fast[0]], [fast[10]], rise, 10)
+    assert abs(step - 10e-12) < 1e-16
+
+
+def test_bins_of_an_even_transfer():
+    offsets = np.arange(-60e-12, 60.1e-12, 2e-12) + 0.7e-12
+    bits, lead = ideal_transfer(offsets, 10e-12)
+    found = measure.bins(offsets, measure.signed_code(bits, lead))
+    assert [c for c, _ in found] == [-5, -4, -3, -2, -1, 1, 2, 3, 4, 5, 6]
+    assert all(abs(w - 10e-12) < 2.1e-12 for _, w in found)
+
+
+def test_bins_show_a_narrow_first_bin_and_a_skipped_code():
+    offsets = np.arange(-60e-12, 60.1e-12, 1e-12) + 0.5e-12
+    bits, lead = ideal_transfer(offsets, 10e-12)
+    codes = measure.signed_code(bits, lead)
+    codes[(offsets > 6e-12) & (offsets < 10e-12)] = 2
+    codes[(offsets > 30e-12) & (offsets < 40e-12)] = 5
+    found = dict(measure.bins(offsets, codes))
+    assert abs(found[1] - 6e-12) < 1.1e-12 and abs(found[2] - 14e-12) < 1.1e-12
+    assert found[4] == 0 and abs(found[5] - 20e-12) < 1.1e-12 and abs(found[-1] - 10e-12) < 1.1e-12
+
+
 def test_missing_or_garbled_input_raises():
     offsets = sweep()
     bits, lead = ideal_transfer(offsets, 10e-12)
     codes = measure.signed_code(bits, lead)
-    assert raises(measure.crossings, [], [], 0.6)
-    assert raises(measure.crossings, [0, 1e-9, 0.5e-9], [0, 1, 0], 0.6)
-    assert raises(measure.frequency_mhz, [1e-9, 2e-9])
+    assert raises(measure.balance, 10e-9, 9.9e-9, [], [10.1e-9])
+    assert raises(measure.line_step, [1e-9], [2e-9], [1e-9], [], 1e-9, 10)
+    assert raises(measure.bins, offsets[:-1], codes)
     assert raises(measure.signed_code, bits[:, :11], lead)
     assert raises(measure.signed_code, bits * 2, lead)
     assert raises(measure.reversals, offsets[:-1], codes)

@@ -14,3 +14,15 @@ because the 0.45 V swing is far larger than the 20 mV of offset it introduces.
 Run: 5 GHz, 0.5 V differential peak at tt, 6 ns transient from the operating point. After the fix,
 random initial voltages on every latch and TSPC node (three seeds at tt) also give exact ÷32 and ÷64
 from the first div64 period after 8 ns.
+
+## Symmetric latches, kick in the bench
+
+The 4 % offset made the divider start by itself, but it is a simulator's aid in a netlist that is
+meant to be symmetric, and on its own it did not fix the start in the loop bench, where the tank
+dips during its own start (notes on the loop bench's divider start). The master loads are now
+equal again (rppd l = 2.6 um on both sides), and every bench that starts the divider from its
+operating point kicks mn against mp with 100 uA for 200 ps. The DCO and loop benches already did
+this; the divider bench now does the same.
+
+Runs: divider deck with the kick at the corners and inputs of the restart notes. Every run counts
+64 and 32 from the first div64 period after 8 ns, with duty cycles and input capacitance as before.

@@ -143,6 +143,37 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+# NETLIST
+def merged_netlist(netlist, folder):
+    """The netlist with each set of dco_core's kit transistors that share nodes, model and sizes written
+    as one instance of multiplicity m. Parallel identical devices carry the same charge and current, so
+    with no mismatch this is the same circuit; each PSP instance costs the same at every iteration,
+    and the 636 varactors collapse to a few dozen. Mismatch samples keep the netlist as it is."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(netlist).read_text())
+    match = re.search(r"^\.subckt\s+dco_core\b.*?^\.ends\b.*?$", text, re.S | re.M | re.I)
+    if not match:
+        fail("subcircuit dco_core not found in the simulated netlist")
+    lines, first = [], {}
+    for line in match.group(0).splitlines():
+        tokens = line.split(";")[0].split()
+        kit = len(tokens) > 5 and tokens[0][0] in "xX" and tokens[5].lower() in ("sg13_lv_pmos", "sg13_lv_nmos") \
+            and not any(token.lower().startswith("m=") for token in tokens)
+        if kit:
+            key = " ".join(tokens[1:]).lower()
+            if key in first:
+                first[key][1] += 1
+                continue
+            first[key] = [len(lines), 1]
+        lines.append(line)
+    for index, count in first.values():
+        if count > 1:
+            lines[index] = f"{lines[index].split(';')[0].rstrip()} m={count}"
+    path = pathlib.Path(folder) / "cells_merged.spice"
+    path.write_text(text[:match.start()] + "\n".join(lines) + text[match.end():])
+    log(f"dco_core: {sum(count for _, count in first.values())} kit transistors simulated as {len(first)}")
+    return str(path)
+
+
 # OUTPUT
 def printed(output, name):
     """Every value that ngspice printed as 'name = value'."""
@@ -169,6 +200,11 @@ def waveforms(path, names):
     waves = {"time": data[:, 0]}
     waves.update({name: data[:, k + 1] for k, name in enumerate(names)})
     return waves
+
+
+def label(probe):
+    """Waveform name of an ngspice probe: v(node) and i(source) lose their brackets."""
+    return re.sub(r"^[iv]\((.*)\)$", r"\1", probe)
 
 
 # EDGES
@@ -209,3 +245,23 @@ def frequency(edges):
     if slope <= 0:
         raise ValueError("edges do not increase")
     return 1.0 / slope
+
+
+def delays(sources, targets, limit=1e-9):
+    """Median delay from each target edge back to the latest source edge before it, within limit."""
+    sources = np.sort(np.asarray(sources, dtype=float))
+    found = []
+    for target in np.asarray(targets, dtype=float):
+        before = sources[(sources < target) & (sources > target - limit)]
+        if before.size:
+            found.append(target - before[-1])
+    if len(found) < 2:
+        raise ValueError("fewer than two paired edges")
+    return float(np.median(found))
+
+
+def mean_power(time, current, vdd):
+    """Mean power drawn through a supply source (ngspice current, negative when sourcing)."""
+    time, current = checked_waveform(time, current)
+    charge = np.sum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))
+    return -charge / (time[-1] - time[0]) * vdd

@@ -117,36 +117,6 @@ def unit_parameters(units, bit_line):
     fail(f"no varactor on bit line {bit_line}")
 
 
-def merged_netlist(netlist, folder):
-    """The netlist with each set of dco_core's kit transistors that share nodes, model and sizes written
-    as one instance of multiplicity m. Parallel identical devices carry the same charge and current, so
-    with no mismatch this is the same circuit; each PSP instance costs the same at every iteration,
-    and the 636 varactors collapse to a few dozen. Mismatch samples keep the netlist as it is."""
-    text = re.sub(r"\n\+", " ", pathlib.Path(netlist).read_text())
-    match = re.search(r"^\.subckt\s+dco_core\b.*?^\.ends\b.*?$", text, re.S | re.M | re.I)
-    if not match:
-        fail("subcircuit dco_core not found in the simulated netlist")
-    lines, first = [], {}
-    for line in match.group(0).splitlines():
-        tokens = line.split(";")[0].split()
-        kit = len(tokens) > 5 and tokens[0][0] in "xX" and tokens[5].lower() in ("sg13_lv_pmos", "sg13_lv_nmos") \
-            and not any(token.lower().startswith("m=") for token in tokens)
-        if kit:
-            key = " ".join(tokens[1:]).lower()
-            if key in first:
-                first[key][1] += 1
-                continue
-            first[key] = [len(lines), 1]
-        lines.append(line)
-    for index, count in first.values():
-        if count > 1:
-            lines[index] = f"{lines[index].split(';')[0].rstrip()} m={count}"
-    path = pathlib.Path(folder) / "cells_merged.spice"
-    path.write_text(text[:match.start()] + "\n".join(lines) + text[match.end():])
-    log(f"dco_core: {sum(count for _, count in first.values())} kit transistors simulated as {len(first)}")
-    return str(path)
-
-
 def deck_node(node):
     return DECK_NODES.get(node, node if node in PORTS else f"xdco.{node}")
 
@@ -610,7 +580,7 @@ def nominal_run(env):
     terminals = pair_terminals(body)
     units = varactors(body)
     log(f"{len(units)} varactor instances in dco_core")
-    env = dataclasses.replace(env, netlist=merged_netlist(env.netlist, folder))
+    env = dataclasses.replace(env, netlist=bench.merged_netlist(env.netlist, folder))
     banks = bank_core(env.netlist, folder)
 
     # RANGE ENDS AT BOTH COILS

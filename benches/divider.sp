@@ -7,8 +7,10 @@ divider bench: counts, duty, power, input capacitance and restart on the bias bl
 .param vcm=0.6
 .include stimulus.spice
 .options method=trap
-* The TSPC nodes float at DC; without a shunt the operating point can fail at ss and -40 C.
-.options rshunt=1e12
+* The clocks rest high at DC, so the inner nodes of the ten TSPC stages (chain and restart register)
+* see only leakage. With 1 Tohm shunts Newton finds no operating point at tt and ff_cold; 10 Gohm
+* (0.1 nA a volt) defines them and moves a 1 fF dynamic node by under 1 mV in a 3 ns hold.
+.options rshunt=1e10
 .param rsrc=140
 
 * RESTART TIMES

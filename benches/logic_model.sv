@@ -204,6 +204,19 @@ module logic_model (
     endtask
 
     // PFD AND VERNIER
+    // A rise on one PFD input ends the other input's pulse with a reading, or starts its own pulse.
+    task automatic pfd_rise(input real now, inout bit own, inout real own_time, inout bit other,
+                            input real other_time, input bit own_leads);
+        if (other) begin
+            q     = thermometer(now - other_time);
+            other = 1'b0;
+        end else if (!own) begin
+            own      = 1'b1;
+            own_time = now;
+            lead     = own_leads;
+        end
+    endtask
+
     task automatic reference_rise(input real now);
         last_ref_rise = now;
         ref_rises++;
@@ -212,32 +225,14 @@ module logic_model (
             phase_error_ps = now - last_div64_rise;
         else
             phase_error_ps = now - (last_div64_rise + T_REF2);
-        if (!tdc_on || hold) begin
-            q = 12'hFFF;
-            return;
-        end
         q = 12'hFFF;
-        if (down) begin
-            q    = thermometer(now - down_time);
-            down = 1'b0;
-        end else if (!up) begin
-            up      = 1'b1;
-            up_time = now;
-            lead    = 1'b0;
-        end
+        if (tdc_on && !hold)
+            pfd_rise(now, up, up_time, down, down_time, 1'b0);
     endtask
 
     task automatic pfd_divider_rise(input real now);
-        if (!tdc_on || hold)
-            return;
-        if (up) begin
-            q  = thermometer(now - up_time);
-            up = 1'b0;
-        end else if (!down) begin
-            down      = 1'b1;
-            down_time = now;
-            lead      = 1'b1;
-        end
+        if (tdc_on && !hold)
+            pfd_rise(now, down, down_time, up, up_time, 1'b1);
     endtask
 
     // CODE, ENABLES AND RESTART FROM THE LOGIC

@@ -11,6 +11,8 @@ module loop_logic (
     int          coarse_preset;
     int          fine_preset;
     int          gain;                // loop gain per update G, 15 fractional bits as the trim's
+    int          dither_at;           // ps
+    int          restart_at;          // ps
     logic [15:0] kp;
     logic [15:0] ki;
     bit          track;
@@ -44,7 +46,8 @@ module loop_logic (
     );
 
     // PRESETS
-    // +coarse and +fine in every run, +gain (G) and +track in a closed run
+    // +coarse and +fine in every run, +gain (G) and +track in a closed run, +dither with the TDC,
+    // +restart in every run
     initial begin
         if (!$value$plusargs("coarse=%d", coarse_preset) || !$value$plusargs("fine=%d", fine_preset))
             $fatal(1, "loop_logic: +coarse and +fine are needed");
@@ -57,11 +60,43 @@ module loop_logic (
             $fatal(1, "loop_logic: gain %0d is not positive", gain);
     end
 
+    // RESTART
+    // The chain's first clock pulses are runts while the CML output grows, and the first TSPC stage
+    // missed one of them in some runs, so the divider's start moved with the code. div_restart is
+    // raised once the CML clock runs, at the same time in every run, and held for two CML cycles
+    // (800 ps) so that the restart register samples it.
+    initial begin
+        if ($value$plusargs("restart=%d", restart_at)) begin
+            if (restart_at < 100)
+                $fatal(1, "loop_logic: restart at %0d ps comes before the reset ends", restart_at);
+            #(restart_at);
+            force control.sequencer.div_restart = 1'b1;
+            #800;
+            force control.sequencer.div_restart = 1'b0;
+            release control.sequencer.div_restart;
+            $display("loop_logic: div_restart from %0d to %0d ps", restart_at, restart_at + 800);
+        end
+    end
+
+    // DITHER
+    // The sequence starts when the deck enables the TDC. Before that the TDC reads zero, and a level
+    // added back by the decode would read as a lead; the reading taken at the first fall after the
+    // start still carries level 0, so the aligned pair is measured at level 0 as the TDC was calibrated.
+    initial begin
+        if ($value$plusargs("dither=%d", dither_at)) begin
+            if (dither_at < 100)
+                $fatal(1, "loop_logic: dither start %0d ps comes before the reset ends", dither_at);
+            #(dither_at);
+            control.registers.dither_off = 1'b0;
+            $display("loop_logic: dither on at %0d ps", dither_at);
+        end
+    end
+
     // BACKDOOR LOAD
     // It stands in for the register writes and the direct start, which would cost three or more updates of
     // the transistor deck, and acts as rst_n rises, when every flop holds its reset value and none is
     // clocked. The gains are the defaults scaled by G0 / G as the trim scales them, clamped as a register
-    // write is. The dither stays off because the TDC has no dither cells yet.
+    // write is. The dither stays off until +dither starts it.
     always @(posedge control.rst_n) begin
         control.registers.coarse_preset = 6'(coarse_preset);
         control.registers.fine_preset   = 8'(fine_preset);

@@ -78,3 +78,30 @@ def tdc_transfer(offsets, readings, q):
     if step <= 0:
         raise ValueError("TDC reading falls as the oscillator leads more")
     return zero, step
+
+
+def common_drift(times, errors_high, errors_low):
+    """Fractional frequency error common to the two runs: the slope of the mean of their phase errors
+    against time, from a straight-line fit. Positive when the oscillator runs fast."""
+    times = np.asarray(times, dtype=float)
+    errors_high = np.asarray(errors_high, dtype=float)
+    errors_low = np.asarray(errors_low, dtype=float)
+    if times.size < 3 or not times.shape == errors_high.shape == errors_low.shape:
+        raise ValueError("the drift needs three or more samples, as many times as errors in each run")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors_high)) and np.all(np.isfinite(errors_low))):
+        raise ValueError("non-finite time or phase error")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("sample times do not increase")
+    return np.polyfit(times, 0.5 * (errors_high + errors_low), 1)[0]
+
+
+def cycle_position(cycle_edges, edge):
+    """Oscillator cycles from the first cycle edge to edge, with the fraction of the cycle it falls in."""
+    cycle_edges = np.asarray(cycle_edges, dtype=float)
+    if cycle_edges.size < 2 or np.any(np.diff(cycle_edges) <= 0):
+        raise ValueError("two or more increasing oscillator edges are needed")
+    index = int(np.searchsorted(cycle_edges, edge))
+    if index == 0 or index == cycle_edges.size:
+        raise ValueError(f"edge at {edge:g} s lies outside the oscillator edges")
+    before, after = cycle_edges[index - 1], cycle_edges[index]
+    return index - 1 + (edge - before) / (after - before)

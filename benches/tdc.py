@@ -9,25 +9,35 @@ import tdc_measure as measure  # noqa: E402
 from bench import fail, log  # noqa: E402
 
 # Three transients. The first holds en low for three clk_ref2 cycles (clk_ref2 frequency), then
-# raises it at one div64 offset: four cycles step the dither through its levels, each level's shift
-# is the move of the PFD's balance point (pin offset less the interval between up and down), and the
-# vernier step is estimated from the first and last taps of both lines. It ends with a restart:
-# hold rises after a clk_ref2 rise, div64 stays low across the next rise, hold falls at the rise
-# after, and div64 returns at the offset it had; the first reading after the release must repeat
-# the one before the restart, and the PFD outputs must stay low while held.
+# raises it at one div64 offset: four cycles step the dither through levels 1, 2, 3 and 0, each
+# level's shift is the move of the PFD's balance point (pin offset less the interval between up and
+# down), and the vernier step is estimated from the first and last taps of both lines. The cycle at
+# level 0 gives the zero and is the reading before a restart: hold rises after the next clk_ref2
+# rise, div64 stays low across the rise after, hold falls at the rise after that, and div64 returns
+# at the offset it had; the first reading after the release must repeat the one before, and the PFD
+# outputs must stay low while held.
 # The two sweeps then move the div64 edge each clk_ref2 cycle by a PWL, so one cycle is one point of
 # the transfer: a fine sweep at a fifth of the estimated step within +-60 ps of the balance point,
 # sparser points out past the end of the range, and coarse points out to +-11 ns. The negative and
-# positive halves run side by side, each in increasing offset. q and lead are read just before each
-# clk_ref2 falling edge, where the logic registers them; the offset of a cycle is clk_ref2 rise
-# minus div64 rise at the block's pins. step_ps is the inverse least-squares slope of the signed
-# code against the offset inside the range (both sides averaged); tdc_step_span_ps is the same
-# from the changes to codes 2 and 12. The bins are read from the fine sweep alone.
+# positive halves run side by side, each in increasing offset, each after one clk_ref2 cycle with en
+# low that leaves the PFD clear for the first point. q and lead are read just before each clk_ref2
+# falling edge, where the logic registers them; the offset of a cycle is clk_ref2 rise minus div64
+# rise at the block's pins. step_ps is the inverse least-squares slope of the signed code against
+# the offset inside the range (both sides averaged); tdc_step_span_ps is the same from the changes
+# to codes 2 and 12. The bins are read from the fine sweep alone.
+# ref and div64 fall 0.8 ns after they rise, inside the busy stretch that follows each clk_ref2
+# edge, so that the falls, which the block does not use, add few time steps of their own.
+#
+# Sample runs take the step of each vernier stage from the rising edges at every tap of both lines,
+# in two cycles well outside the range, and print only the smallest stage step and the largest over
+# the mean.
 
 PERIOD = 12.8e-9
 REF_DELAY = 0.48e-9
+REF_HIGH = 0.8e-9
+DIV64_HIGH = 0.8e-9
 EDGE = 40e-12
-LEAD_IN = 1
+EN_BEFORE_RISE = 3e-9
 FINE_SPAN = 60e-12
 FINE_SHARE = 0.2
 OUTER_SHARE = 0.9
@@ -35,7 +45,7 @@ OUTER_END = 12.5
 COARSE = (0.3e-9, 2.2e-9, 4.5e-9, 8.0e-9, 11.0e-9)
 SAMPLE_BEFORE_FALL = 100e-12
 HOLD_AFTER_RISE = 0.5e-9
-OPTIONS = ".options method=trap reltol=1e-4"
+OPTIONS = ".options method=trap reltol=1e-4 vntol=1e-5 abstol=1e-10"
 T_MAX = "500p"
 LOAD_Q = "8f"
 LOAD_CLOCK = "25f"
@@ -45,13 +55,18 @@ PORTS = "ref div64 en hold dither0 dither1 clk_ref2 " + " ".join(OUTPUTS) + " vd
 TAPS = ["xdut.s0", "xdut.s10", "xdut.f0", "xdut.f10"]
 TAP_STAGES = 10
 
-# setup run: cycles with en low, dither levels, the reading before the restart, the restart
+# setup run: cycles with en low, dither levels ending at 0 (the reading before the restart), the restart
 EN_LOW_CYCLES = 3
-DITHER_CYCLES = 4
-BEFORE = EN_LOW_CYCLES + DITHER_CYCLES
+DITHER_ORDER = (1, 2, 3, 0)
+BEFORE = EN_LOW_CYCLES + len(DITHER_ORDER) - 1
 HELD = (BEFORE + 1, BEFORE + 2)
 AFTER = BEFORE + 3
 SETUP_CYCLES = AFTER + 1
+
+# sample run: pin offsets at least 0.3 ns from the zero at every corner (0.14 to 0.27 ns)
+SAMPLE_OFFSETS = (0.6e-9, -0.2e-9)
+SLOW_LINE = ["xdut.start"] + [f"xdut.s{k}" for k in range(11)]
+FAST_LINE = ["xdut.stop"] + [f"xdut.f{k}" for k in range(11)]
 
 
 def first_rise():
@@ -68,7 +83,7 @@ def div64_source(falls, t_stop):
     points = [(0.0, "{vdd}")]
     for fall in falls:
         points += [(fall - EDGE / 2, "{vdd}"), (fall + EDGE / 2, "0"),
-                   (fall + PERIOD / 2 - EDGE / 2, "0"), (fall + PERIOD / 2 + EDGE / 2, "{vdd}")]
+                   (fall + DIV64_HIGH - EDGE / 2, "0"), (fall + DIV64_HIGH + EDGE / 2, "{vdd}")]
     points.append((t_stop, points[-1][1]))
     return pwl(points)
 
@@ -96,7 +111,7 @@ def deck(env, name, falls, t_stop, en, hold, dither0, dither1, probes):
 
 * SUPPLY AND INPUTS
 Vdd vdd 0 {{vdd}}
-Vref ref_source 0 PULSE({{vdd}} 0 {REF_DELAY * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(PERIOD / 4 - EDGE) * 1e9:.4f}n {PERIOD / 2 * 1e9:.4f}n)
+Vref ref_source 0 PULSE({{vdd}} 0 {REF_DELAY * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p {(REF_HIGH - EDGE) * 1e9:.4f}n {PERIOD / 2 * 1e9:.4f}n)
 Xref_drive ref ref_source vdd 0 sg13g2_inv_1
 Vdiv64 div64_source 0 {div64_source(falls, t_stop)}
 Xdiv64_drive div64 div64_source vdd 0 sg13g2_inv_1
@@ -126,7 +141,7 @@ rusage all
 
 
 def read(env, name, probes):
-    waves = bench.waveforms(env.folder / f"{name}.txt", [measure.label(p) for p in probes])
+    waves = bench.waveforms(env.folder / f"{name}.txt", [bench.label(p) for p in probes])
     # ngspice writes the last time point twice
     keep = np.concatenate([[True], np.diff(waves["time"]) > 0])
     return {key: values[keep] for key, values in waves.items()}
@@ -182,15 +197,15 @@ def setup_run(env):
     offset = 0.26e-9
     present = [n for n in range(SETUP_CYCLES) if n not in HELD]
     falls = [plan[n] - offset for n in present]
-    t_en = plan[EN_LOW_CYCLES] - 3e-9
-    levels = {EN_LOW_CYCLES + d: d for d in range(DITHER_CYCLES)}
+    t_en = plan[EN_LOW_CYCLES] - EN_BEFORE_RISE
+    levels = {EN_LOW_CYCLES + k: d for k, d in enumerate(DITHER_ORDER)}
     # the logic steps the dither on the clk_ref2 fall before the edge it delays
     change = PERIOD / 2 - 0.3e-9
-    dither0 = [(plan[n] - change, d & 1) for n, d in levels.items()] + [(plan[BEFORE] - change, 0)]
-    dither1 = [(plan[n] - change, d >> 1) for n, d in levels.items()] + [(plan[BEFORE] - change, 0)]
+    dither0 = [(plan[n] - change, d & 1) for n, d in levels.items()]
+    dither1 = [(plan[n] - change, d >> 1) for n, d in levels.items()]
     hold = [(plan[HELD[0]] + HOLD_AFTER_RISE, 1), (plan[HELD[1]] + HOLD_AFTER_RISE, 0)]
     probes = (["v(clk_ref2)", "v(div64)", "v(div64_source)", "v(xdut.up)", "v(xdut.down)", "i(vdd)"]
-              + [f"v({t})" for t in TAPS] + [f"v({o})" for o in OUTPUTS])
+              + [f"v({t})" for t in SLOW_LINE + FAST_LINE] + [f"v({o})" for o in OUTPUTS])
     text = deck(env, "setup", falls, t_stop, level_source([(t_en, 1)], t_stop), level_source(hold, t_stop),
                 level_source(dither0, t_stop), level_source(dither1, t_stop), probes)
     bench.run_deck(env.folder, "setup", text)
@@ -200,12 +215,12 @@ def setup_run(env):
     try:
         frequency = bench.frequency(rises[(rises > plan[0] - 1e-9) & (rises < t_en)]) * 1e-6
         source = bench.crossings(time, waves["div64_source"], half, rising=False)
-        drive = measure.delays(source, div)
+        drive = bench.delays(source, div)
         up = bench.crossings(time, waves["xdut.up"], half)
         down = bench.crossings(time, waves["xdut.down"], half)
-        taps = {t: bench.crossings(time, waves[t], half) for t in TAPS}
+        taps = {t: bench.crossings(time, waves[t], half) for t in SLOW_LINE + FAST_LINE}
         keep = (time > plan[0]) & (time < t_en)
-        power_en_low = measure.mean_power(time[keep], waves["vdd"][keep], env.vdd)
+        power_en_low = bench.mean_power(time[keep], waves["vdd"][keep], env.vdd)
     except ValueError as error:
         fail(f"setup: {error}")
 
@@ -219,6 +234,11 @@ def setup_run(env):
         except ValueError as error:
             fail(f"setup, cycle {n}: {error}")
     step = float(np.mean(steps))
+    rise, _, _ = cycle_edges(rises, clk_falls, div, plan[BEFORE], offset, "setup", BEFORE)
+    try:
+        stages = measure.stage_steps([taps[t] for t in SLOW_LINE], [taps[t] for t in FAST_LINE], rise)
+    except ValueError as error:
+        fail(f"setup, cycle {BEFORE}: {error}")
 
     # restart under hold
     readings = {}
@@ -231,7 +251,7 @@ def setup_run(env):
     pfd_edges = int(np.sum((up > held_from) & (up < held_to)) + np.sum((down > held_from) & (down < held_to)))
     first, _, _ = cycle_edges(rises, clk_falls, div, plan[0], None, "setup", 0)
     return {"first": first, "frequency": frequency, "drive": drive, "power_en_low": power_en_low, "balance": balance,
-            "step": step, "readings": readings, "pfd_edges": pfd_edges}
+            "step": step, "stages": stages, "readings": readings, "pfd_edges": pfd_edges}
 
 
 # SWEEPS
@@ -251,13 +271,13 @@ def sweep_offsets(zero, step):
 
 
 def sweep_deck(env, setup, offsets, label):
-    schedule = [offsets[0]] * LEAD_IN + list(offsets)
-    plan = [setup["first"] + (1 + n) * PERIOD for n in range(len(schedule))]
-    falls = [c - o - setup["drive"] for c, o in zip(plan, schedule)]
+    plan = [setup["first"] + (1 + n) * PERIOD for n in range(len(offsets))]
+    falls = [c - o - setup["drive"] for c, o in zip(plan, offsets)]
     t_stop = plan[-1] + PERIOD / 2 + 0.3e-9
     probes = ["v(clk_ref2)", "v(div64)", "i(vdd)"] + [f"v({o})" for o in OUTPUTS]
-    text = deck(env, label, falls, t_stop, "{vdd}", "0", "0", "0", probes)
-    return (label, text), (label, schedule, plan, probes)
+    en = level_source([(plan[0] - EN_BEFORE_RISE, 1)], t_stop)
+    text = deck(env, label, falls, t_stop, en, "0", "0", "0", probes)
+    return (label, text), (label, list(offsets), plan, probes)
 
 
 def sweep_rows(env, label, schedule, plan, probes):
@@ -269,16 +289,44 @@ def sweep_rows(env, label, schedule, plan, probes):
         rise, fall, edge = cycle_edges(rises, falls, div, planned, offset, label, n)
         bits, lead, settle, hold = cycle_reading(time, waves, rise, fall, half)
         rows.append((rise - edge, bits, lead, settle, hold))
-    keep = time > plan[LEAD_IN] - 1e-9
+    keep = time > plan[0] - 1e-9
     try:
-        power = measure.mean_power(time[keep], waves["vdd"][keep], env.vdd)
+        power = bench.mean_power(time[keep], waves["vdd"][keep], env.vdd)
     except ValueError as error:
         fail(f"{label}: {error}")
-    return rows[LEAD_IN:], power
+    return rows, power
 
 
-def main():
-    env = bench.environment()
+# SAMPLE RUN
+def sample_run(env):
+    plan = [first_rise() + (1 + n) * PERIOD for n in range(len(SAMPLE_OFFSETS))]
+    falls = [c - o for c, o in zip(plan, SAMPLE_OFFSETS)]
+    t_stop = plan[-1] + 3e-9
+    probes = ["v(clk_ref2)"] + [f"v({t})" for t in SLOW_LINE + FAST_LINE]
+    en = level_source([(plan[0] - EN_BEFORE_RISE, 1)], t_stop)
+    bench.run_deck(env.folder, "sample", deck(env, "sample", falls, t_stop, en, "0", "0", "0", probes))
+    waves = read(env, "sample", probes)
+    time, half = waves["time"], env.vdd / 2
+    steps = []
+    try:
+        rises = bench.crossings(time, waves["clk_ref2"], half)
+        edges = {t: bench.crossings(time, waves[t], half) for t in SLOW_LINE + FAST_LINE}
+        for planned in plan:
+            rise = rises[np.abs(rises - planned) < 1e-9]
+            if rise.size != 1:
+                raise ValueError("a clk_ref2 rise is not where it was planned")
+            steps.append(measure.stage_steps([edges[t] for t in SLOW_LINE], [edges[t] for t in FAST_LINE], rise[0]))
+    except ValueError as error:
+        fail(f"sample: {error}")
+    stages = np.mean(steps, axis=0)
+    log("sample: stage steps (ps) " + " ".join(f"{s * 1e12:.2f}" for s in stages))
+    log(f"CPU {bench.cpu_minutes():.2f} min")
+    print(f"step_min_ps = {stages.min() * 1e12:.3f}")
+    print(f"step_max_ratio = {stages.max() / stages.mean():.4f}")
+
+
+# NOMINAL RUN
+def nominal_run(env):
     setup = setup_run(env)
     zero, step = setup["balance"][0], setup["step"]
     log(f"clk_ref2 with en low {setup['frequency']:.4f} MHz, {setup['power_en_low'] * 1e3:.3f} mW; "
@@ -286,6 +334,7 @@ def main():
     log("dither balance (ps): " + " ".join(f"{d}:{b * 1e12:.2f}" for d, b in sorted(setup["balance"].items())))
     log(f"restart: code {setup['readings'][BEFORE]:+d} before, {setup['readings'][AFTER]:+d} after; "
         f"{setup['pfd_edges']} PFD edges while held")
+    log("stage steps at dither 0 (ps): " + " ".join(f"{s * 1e12:.2f}" for s in setup["stages"]))
     log(f"CPU after the setup run {bench.cpu_minutes():.2f} min")
 
     negative, positive, window = sweep_offsets(zero, step)
@@ -293,7 +342,7 @@ def main():
                         for offsets, label in ((negative, "negative"), (positive, "positive"))))
     bench.run_decks(env.folder, list(jobs))
     results = [sweep_rows(env, *plan) for plan in plans]
-    log(f"CPU {bench.cpu_minutes():.2f} min, {len(negative) + len(positive) + 2 * LEAD_IN + SETUP_CYCLES} cycles")
+    log(f"CPU {bench.cpu_minutes():.2f} min, {len(negative) + len(positive) + 2 + SETUP_CYCLES} cycles")
 
     rows = results[0][0] + results[1][0]
     offsets = np.array([r[0] for r in rows])
@@ -329,13 +378,18 @@ def main():
     print(f"bin_min_ps = {min(widths) * 1e12:.2f}")
     print(f"bin_max_ps = {max(widths) * 1e12:.2f}")
     print(f"zero_ps = {zero * 1e12:.1f}")
-    for level in range(1, DITHER_CYCLES):
+    for level in range(1, len(DITHER_ORDER)):
         print(f"dither_{level}_steps = {(setup['balance'][level] - zero) / mean_step:.3f}")
     print(f"hold_code_error = {abs(setup['readings'][AFTER] - setup['readings'][BEFORE])}")
     print(f"hold_pfd_edges = {setup['pfd_edges']}")
     print(f"clk_ref2_en0_mhz = {setup['frequency']:.4f}")
     print(f"tdc_settle_ns = {settle * 1e9:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+
+
+def main():
+    env = bench.environment()
+    (sample_run if env.seed else nominal_run)(env)
 
 
 if __name__ == "__main__":

@@ -1,43 +1,23 @@
-import re
-
 import numpy as np
 
 
-def label(probe):
-    """Waveform name of an ngspice probe: v(node) and i(source) lose their brackets."""
-    return re.sub(r"^[iv]\((.*)\)$", r"\1", probe)
+def checked_transfer(offsets, codes, least=2):
+    """Offsets and codes as float arrays; raises ValueError unless they match, are finite and hold
+    least points or more."""
+    offsets = np.asarray(offsets, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != codes.shape or offsets.size < least:
+        raise ValueError("offsets and codes missing or of unequal lengths")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(codes))):
+        raise ValueError("offsets or codes not finite")
+    return offsets, codes
 
 
-def _waveform(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise ValueError("waveform missing or of unequal lengths")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("waveform holds non-finite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
-    return time, signal
-
-
-def delays(sources, targets, limit=1e-9):
-    """Median delay from each target edge back to the latest source edge before it, within limit."""
-    sources = np.sort(np.asarray(sources, dtype=float))
-    found = []
-    for target in np.asarray(targets, dtype=float):
-        before = sources[(sources < target) & (sources > target - limit)]
-        if before.size:
-            found.append(target - before[-1])
-    if len(found) < 2:
-        raise ValueError("fewer than two paired edges")
-    return float(np.median(found))
-
-
-def mean_power(time, current, vdd):
-    """Mean power drawn through a supply source (ngspice current, negative when sourcing)."""
-    time, current = _waveform(time, current)
-    charge = np.sum(np.diff(time) * 0.5 * (current[1:] + current[:-1]))
-    return -charge / (time[-1] - time[0]) * vdd
+def sorted_transfer(offsets, codes):
+    """Checked offsets and codes in order of offset (a stable sort)."""
+    offsets, codes = checked_transfer(offsets, codes)
+    order = np.argsort(offsets, kind="stable")
+    return offsets[order], codes[order]
 
 
 def signed_code(bits, lead):
@@ -54,14 +34,8 @@ def signed_code(bits, lead):
 
 def reversals(offsets, codes):
     """Times the signed code falls as the offset grows."""
-    offsets = np.asarray(offsets, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != codes.shape or offsets.size < 2:
-        raise ValueError("offsets and codes missing or of unequal lengths")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(codes))):
-        raise ValueError("offsets or codes not finite")
-    order = np.argsort(offsets, kind="stable")
-    return int(np.sum(np.diff(codes[order]) < 0))
+    offsets, codes = sorted_transfer(offsets, codes)
+    return int(np.sum(np.diff(codes) < 0))
 
 
 def thresholds(offsets, codes, full_scale=12):
@@ -71,10 +45,7 @@ def thresholds(offsets, codes, full_scale=12):
     (code falling to k as the offset decreases), each the midpoint of the two sweep points
     that bracket the change. Levels +-1 meet at the sign change and are left out.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    order = np.argsort(offsets, kind="stable")
-    offsets, codes = offsets[order], codes[order]
+    offsets, codes = sorted_transfer(offsets, codes)
     found = {}
     for level in range(2, full_scale + 1):
         up = np.where((codes[:-1] < level) & (codes[1:] >= level))[0]
@@ -93,12 +64,7 @@ def mean_step(offsets, codes, full_scale=12):
     range (1 < |code| < full_scale) on each side of zero; the step is the inverse of the mean
     of the two slopes. Both sides need at least four points on three or more codes.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if offsets.ndim != 1 or offsets.shape != codes.shape or offsets.size < 8:
-        raise ValueError("offsets and codes missing or of unequal lengths")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(codes))):
-        raise ValueError("offsets or codes not finite")
+    offsets, codes = checked_transfer(offsets, codes, least=8)
     slopes = []
     for sign in (1, -1):
         keep = (sign * codes > 1) & (sign * codes < full_scale)
@@ -134,22 +100,39 @@ def balance(rise, edge, up, down, limit=2e-9):
     return (rise - edge) - (second[0] - first[0])
 
 
-def line_step(slow_first, slow_last, fast_first, fast_last, rise, stages, limit=3e-9):
-    """Vernier step from the first and last taps of both lines: the slow line's delay over the
-    stages between them less the fast line's, a stage at a time. Each tap's rising edge is the
-    first within limit after rise less limit."""
+def first_edges(edge_lists, rise, limit=3e-9):
+    """The first edge of each list within limit either side of rise."""
     found = []
-    for edges in (slow_first, slow_last, fast_first, fast_last):
+    for edges in edge_lists:
         edges = np.asarray(edges, dtype=float)
         near = edges[(edges > rise - limit) & (edges < rise + limit)]
         if near.size == 0:
-            raise ValueError("a vernier tap did not rise near the clk_ref2 rise")
+            raise ValueError("a vernier node did not rise near the clk_ref2 rise")
         found.append(near[0])
+    return np.array(found)
+
+
+def line_step(slow_first, slow_last, fast_first, fast_last, rise, stages, limit=3e-9):
+    """Vernier step from the first and last taps of both lines: the slow line's delay over the
+    stages between them less the fast line's, a stage at a time."""
+    found = first_edges((slow_first, slow_last, fast_first, fast_last), rise, limit)
     slow = found[1] - found[0]
     fast = found[3] - found[2]
     if not (slow > 0 and fast > 0):
         raise ValueError("a line's last tap rose before its first")
     return (slow - fast) / stages
+
+
+def stage_steps(slow, fast, rise, limit=3e-9):
+    """Step of each vernier stage: the delay of a slow stage less that of its fast twin. slow and
+    fast list the rising edges of each line's input and then of each tap in order."""
+    if len(slow) != len(fast) or len(slow) < 2:
+        raise ValueError("both lines need their input and the same taps")
+    slow_delays = np.diff(first_edges(slow, rise, limit))
+    fast_delays = np.diff(first_edges(fast, rise, limit))
+    if not (np.all(slow_delays > 0) and np.all(fast_delays > 0)):
+        raise ValueError("a tap rose before the one ahead of it")
+    return slow_delays - fast_delays
 
 
 def bins(offsets, codes):
@@ -160,14 +143,8 @@ def bins(offsets, codes):
     next code. A code skipped over has a width of zero. Code 0 is no bin: every measured interval
     reads at least one step, so the next code after -1 is +1 and their common edge is the zero.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    codes = np.asarray(codes, dtype=int)
-    if offsets.ndim != 1 or offsets.shape != codes.shape or offsets.size < 2:
-        raise ValueError("offsets and codes missing or of unequal lengths")
-    if not np.all(np.isfinite(offsets)):
-        raise ValueError("offsets not finite")
-    order = np.argsort(offsets, kind="stable")
-    offsets, codes = offsets[order], codes[order]
+    offsets, codes = sorted_transfer(offsets, codes)
+    codes = codes.astype(int)
 
     def reach(level):
         index = np.nonzero((codes[:-1] < level) & (codes[1:] >= level))[0]

@@ -51,9 +51,10 @@ First round
        two rising edges; sign from which input led.
      - TDC bench transfer over ±12.8 ns with fine steps near zero (reversals must be 0); settling
        run at ff_cold
-     - Met on the schematic: the TDC bench reads no reversal of the signed code over ±12.8 ns of
-       div64 offset at tt, ss_hot and ff_cold (CI run at b68c3fc). The settling run at ff_cold is
-       not built yet (listed).
+     - Met on the schematic with the hand-written arbiters: the TDC bench reads no reversal of the
+       signed code over ±11 ns of div64 offset, with points at a fifth of a step within 60 ps of the
+       zero, at tt, ss_hot and ff_cold (tdc bench (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic)). The settling run at ff_cold is not built
+       yet (listed).
    * - R3
      - The slip counter stepped 0.3 ns away from the lock point and made a false stable point with
        the TDC saturated.
@@ -105,8 +106,7 @@ First round
      - moderate
      - Step 9 to 11 ps at tt, at most 16 ps at ss_hot, at least 7 ps at ff_cold.
      - TDC bench at the three corners (row tdc_step)
-     - Met on the schematic: step 10.93, 14.65 and 8.07 ps at tt, ss_hot and ff_cold (tdc bench, CI
-       run at b68c3fc).
+     - Met on the schematic: step 11.08, 15.53 and 8.13 ps at tt, ss_hot and ff_cold (tdc bench (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic)).
    * - R9
      - A bank bit drawn as one instance gets one mismatch draw, so the MSB carry is far from
        monotonic in 16 samples.
@@ -131,9 +131,10 @@ First round
      - Two runs from one preset state either side of the lock point; the correction is half the
        change of their difference.
      - loop bench (correction_ps, row lock_sign)
-     - Met at tt and ss_hot on the schematic: correction 8.56 and 8.29 ps with txclk_ctrl in the
-       loop (loop bench, `signoff sim` at commit 4906eab). Open at ff_cold, where the loop bench finds no operating point (listed). The runs
-       start at ±4 steps, not yet at the mid-bin ±4.5 of T4.
+     - Met on the schematic at the three corners: correction 9.59, 11.60 and 11.70 ps at tt, ss_hot
+       and ff_cold from ±4.5 steps, a settled tank and the dither on; the common drift the two runs
+       cancel is 59, 45 and 124 ppm, over the project's 100 ppm at ff_cold (loop bench (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic);
+       listed).
    * - R12
      - The CI plan had no time margin.
      - moderate
@@ -304,9 +305,10 @@ Third round: the revised plan
        stepped pseudo-randomly and subtracted in the decode.
      - TDC bench dither levels; model bandwidth, peaking and jitter with the dither in the run
      - In part. The logic steps dither[1:0] by a pseudo-random sequence, subtracts the level in the
-       decode and turns it off by CONTROL[3] (the logic bench (RTL on the event model, commit
-       ecfd840), cases t1). The TDC's dither cells and the model rows with the dither in the run are
-       not built yet.
+       decode and turns it off by CONTROL[3] (the logic bench, cases t1). The TDC's dither stage gives
+       0.28, 0.47 and 0.79 steps at tt and the same within 0.06 at ss_hot and ff_cold (tdc bench (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic)),
+       and the loop bench's closed runs step it (levels 0 3 2 1 0 1). The model rows with the dither
+       in the run are not built yet.
    * - T2
      - With div64 held low across a clk_ref2 rise during a restart, the PFD kept the reference
        edge, so a DCO 3 MHz fast read "slow" for 16 updates and the gear pushed about 24 LSB the
@@ -318,8 +320,11 @@ Third round: the revised plan
      - In part. div_restart is one T_s wide and the reading taken under it is discarded; a restart
        with the DCO 3 MHz fast and the first div64 edge 30 ps before the aligned rise reads right
        and locks (the logic bench (RTL on the event model, commit ecfd840), case t2_restart_edge).
-       The divider's restart and the TDC's hold on transistors are not built yet (listed as one-
-       logic).
+       On transistors the TDC bench runs a restart under hold at the three corners: the reading after
+       it repeats the one before and the PFD gives no edge while held; the divider's restart one-shot
+       releases div64 a fixed 20 to 23 DCO cycles after it at the five corners (divider deck, notes on
+       the divider's restart release). The loop bench drives the divider's restart and the TDC's hold
+       from div_restart (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic).
    * - T3
      - The settling run with the transistor TDC would cost 30 to 45 minutes a corner, so a corner
        of the loop bench would take 76 to 91 minutes in sequence.
@@ -335,8 +340,9 @@ Third round: the revised plan
      - Start mid-bin at ±4.5 steps from the corner's fitted zero, check q = 5 there, and compare
        code sequences before picoseconds.
      - loop bench first q of each run (loop.first_q_high, loop.first_q_low)
-     - Open. The loop bench's closed runs still start at ±4 steps; the mid-bin start comes with the
-       loop bench's rework.
+     - In part. The closed runs start at ±4.5 steps from the corner's fitted zero and print their
+       first words: q 5 and 5 at tt, 5 and 4 at ss_hot, 7 and 5 at ff_cold (loop bench (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic)). Away
+       from tt a step of offset stays between the TDC alone and the whole IP (listed with the drift).
    * - T5
      - After a reference outage the monitor cleared mon_ref_lost at once while the clk_ref2 domain
        still held lock, so `lock` was high for 13 to 38 ns with the phase unknown.
@@ -369,9 +375,11 @@ Fourth round: verification and CI time
        and the TDC's update to 0.6 of the first cut's cost before the settling run enters CI, and
        the work landed in parts.
      - the README's CI table against the budget
-     - In part. The work lands in parts, and the logic bench costs about 1.5 CPU minutes against its
-       budget of 3. The deck and TDC cost cuts come with the TDC and loop bench rework (listed as
-       ci-time).
+     - In part. The TDC costs 0.44 of the first cut's CPU an update side by side (note on the TDC's
+       cost). The whole deck costs 0.82 of the first cut's like for like and 0.74 with dco_core merged
+       in both; the loop bench runs the merged deck, 0.53 of the first cut's (note on the loop deck's
+       cost). The loop bench takes 37 to 42 CPU minutes a corner against 95; the tdc bench 9 to 12
+       against 5 (listed as loop-deck-cost and tdc-bench-cost).
    * - U2
      - Four transistor updates fall short of the ten reference cycles that the check asks for, and
        behind the pipelined filter they halve the correction.
@@ -380,9 +388,9 @@ Fourth round: verification and CI time
      - loop bench first q and code sequence of each run
      - In part. The loop bench runs txclk_ctrl with its pipeline and prints each run's TDC word and
        fine code an update: at tt the run started high reads q 4, 4, 4, 4, 3, 3 with fine 150, 150,
-       150, 148, 148, 148, and the correction is 8.56 ps against 15.14 with the first-cut logic
-       (`signoff sim` at commits 4906eab and cafcbd5). The runs are still five updates from the
-       aligned edge without the mid-bin start (T4).
+       150, 148, 148, 148 (`signoff sim` at commit 4906eab). The runs now last ten reference cycles
+       from a mid-bin start and print each run's first word and codes: fine 150, 150, 150, 147, 148,
+       147 in the run started high at tt (loop bench (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic)).
    * - U3
      - A 1 µs settling run from 4.5 steps still holds the pull-in in its last microsecond.
      - serious
@@ -397,7 +405,7 @@ Fourth round: verification and CI time
      - the loop bench's cost per run
      - Met. A bench wrapper (benches/loop_logic.sv) loads the codes, the gains scaled by the
        calibrated G and the tracking state into txclk_ctrl as its reset ends, so the first update
-       already tracks (loop bench at tt and ss_hot, `signoff sim` at commit 4906eab).
+       already tracks; a closed run costs 12 to 13 CPU minutes (loop bench at the three corners (`signoff sim` on the tree of the commit with the hand-written TDC arbiters, schematic)).
    * - U5
      - The DCO's slow settling makes every settled reading cost tens of nanoseconds.
      - serious

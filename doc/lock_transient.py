@@ -1,7 +1,8 @@
 """Plots the phase error of the loop bench's two closed transistor runs per update.
 
-Usage: python3 doc/lock_transient.py RUN_FOLDER [OUTPUT.png]
-RUN_FOLDER is the loop bench's $SIGNOFF_DIR, holding closed_high.txt and closed_low.txt.
+Usage: python3 doc/lock_transient.py RUN_FOLDER ALIGNED_NS [OUTPUT.png]
+RUN_FOLDER is the loop bench's $SIGNOFF_DIR, holding closed_high.txt and closed_low.txt; ALIGNED_NS is
+the aligned div64 edge that the bench logs, after which the closed runs are read.
 The PNG is committed with this script, which CI does not run.
 """
 
@@ -25,9 +26,10 @@ def read(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def phase_per_update(run, vdd):
+def phase_per_update(run, vdd, aligned):
     time = run["time"]
     reference = bench.crossings(time, run["v(clk_ref2)"], 0.5 * vdd)
+    reference = reference[reference > aligned - 0.5e-9]
     feedback = bench.crossings(time, run["v(div64)"], 0.5 * vdd)
     nearest = np.array([np.min(np.abs(feedback - edge)) for edge in reference])
     reference = reference[nearest < 1e-9][:SAMPLES]
@@ -40,10 +42,11 @@ def main():
     import matplotlib.pyplot as plt
 
     folder = sys.argv[1]
-    output = sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(__file__), "lock_transient.png")
+    aligned = float(sys.argv[2]) * 1e-9
+    output = sys.argv[3] if len(sys.argv) > 3 else os.path.join(os.path.dirname(__file__), "lock_transient.png")
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
-    high = phase_per_update(read(os.path.join(folder, "closed_high.txt")), vdd) * 1e12
-    low = phase_per_update(read(os.path.join(folder, "closed_low.txt")), vdd) * 1e12
+    high = phase_per_update(read(os.path.join(folder, "closed_high.txt")), vdd, aligned) * 1e12
+    low = phase_per_update(read(os.path.join(folder, "closed_low.txt")), vdd, aligned) * 1e12
     # the runs start symmetric about the TDC's zero
     zero = 0.5 * (high[0] + low[0])
     high, low = high - zero, low - zero
@@ -51,8 +54,8 @@ def main():
     half_difference = 0.5 * (high - low)
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axis.plot(updates, high, "o-", label="run A, started at +4 TDC steps")
-    axis.plot(updates, low, "s-", label="run B, started at -4 TDC steps")
+    axis.plot(updates, high, "o-", label="run A, started at +4.5 TDC steps")
+    axis.plot(updates, low, "s-", label="run B, started at -4.5 TDC steps")
     axis.plot(updates, half_difference, "k--", label="half the difference (drift removed)")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("update (12.8 ns)")

@@ -132,6 +132,40 @@ def test_tdc_transfer_known_zero_and_step():
     assert raises(measure.tdc_transfer, offsets, readings, q[:-1])
 
 
+def test_common_drift_from_the_mean_of_the_runs():
+    times = 12.8e-9 * np.arange(6) + 20e-9
+    drift = 80e-6 * (times - times[0])                       # 80 ppm fast: about 1 ps an update
+    high = np.array([49, 44, 37, 31, 26, 22]) * 1e-12
+    assert abs(measure.common_drift(times, high + drift, -high + drift) - 80e-6) < 1e-9
+    assert abs(measure.common_drift(times, high - drift, -high - drift) + 80e-6) < 1e-9
+    assert abs(measure.common_drift(times, high, -high)) < 1e-9
+
+
+def test_common_drift_garbled_input():
+    times = 12.8e-9 * np.arange(6)
+    errors = np.zeros(6)
+    assert raises(measure.common_drift, times[:2], errors[:2], errors[:2])
+    assert raises(measure.common_drift, times, errors, errors[:5])
+    assert raises(measure.common_drift, times[::-1], errors, errors)
+    broken = errors.copy()
+    broken[3] = np.nan
+    assert raises(measure.common_drift, times, broken, errors)
+
+
+def test_cycle_position_across_a_cycle_edge():
+    # a divided edge one period behind its cycle edge reads the same count in a slow and a fast run
+    slow = 202e-12 * np.arange(100) + 100e-12
+    fast = 199e-12 * np.arange(100) + 100e-12
+    late_slow = slow[67] + 197e-12
+    late_fast = fast[67] + 200e-12
+    assert np.searchsorted(slow, late_slow) != np.searchsorted(fast, late_fast)
+    assert abs(measure.cycle_position(slow, late_slow) - measure.cycle_position(fast, late_fast)) < 0.05
+    assert abs(measure.cycle_position(slow, slow[10] + 101e-12) - 10.5) < 1e-9
+    assert raises(measure.cycle_position, slow, 0.0)
+    assert raises(measure.cycle_position, slow, 1e-6)
+    assert raises(measure.cycle_position, slow[::-1], 5e-9)
+
+
 if __name__ == "__main__":
     tests = [value for name, value in sorted(globals().items()) if name.startswith("test_")]
     for test in tests:

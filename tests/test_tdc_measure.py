@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import bench  # noqa: E402
 import tdc_measure as measure  # noqa: E402
 
 
@@ -32,20 +33,20 @@ def sweep():
 
 
 def test_probe_labels():
-    assert measure.label("v(xdut.up)") == "xdut.up"
-    assert measure.label("i(vdd)") == "vdd"
-    assert measure.label("clk_ref2") == "clk_ref2"
+    assert bench.label("v(xdut.up)") == "xdut.up"
+    assert bench.label("i(vdd)") == "vdd"
+    assert bench.label("clk_ref2") == "clk_ref2"
 
 
 def test_delays_pair_each_edge_with_the_one_before():
     sources = np.array([1e-9, 13.8e-9, 26.6e-9])
-    assert abs(measure.delays(sources, sources + 150e-12) - 150e-12) < 1e-15
-    assert raises(measure.delays, sources, sources - 150e-12)
+    assert abs(bench.delays(sources, sources + 150e-12) - 150e-12) < 1e-15
+    assert raises(bench.delays, sources, sources - 150e-12)
 
 
 def test_power_of_a_constant_current():
     time = np.linspace(0, 10e-9, 101)
-    assert abs(measure.mean_power(time, np.full(101, -1e-3), 1.2) - 1.2e-3) < 1e-12
+    assert abs(bench.mean_power(time, np.full(101, -1e-3), 1.2) - 1.2e-3) < 1e-12
 
 
 def test_known_step_and_sign():
@@ -97,6 +98,18 @@ def test_step_from_the_line_taps():
     assert abs(step - 10e-12) < 1e-16
 
 
+def test_stage_steps_from_every_tap():
+    rise = 50e-9
+    slow = rise + 0.3e-9 + np.concatenate([[0], np.cumsum(np.full(11, 90e-12))])
+    fast = rise + 0.35e-9 + np.concatenate([[0], np.cumsum(np.full(11, 80e-12))])
+    slow[6:] += 4e-12
+    steps = measure.stage_steps([[s] for s in slow], [[f - 12.8e-9, f] for f in fast], rise)
+    assert steps.shape == (11,)
+    assert abs(steps[5] - 14e-12) < 1e-16 and all(abs(s - 10e-12) < 1e-16 for k, s in enumerate(steps) if k != 5)
+    assert raises(measure.stage_steps, [[s] for s in slow], [[f] for f in fast[:-1]], rise)
+    assert raises(measure.stage_steps, [[s] for s in slow[::-1]], [[f] for f in fast], rise)
+
+
 def test_bins_of_an_even_transfer():
     offsets = np.arange(-60e-12, 60.1e-12, 2e-12) + 0.7e-12
     bits, lead = ideal_transfer(offsets, 10e-12)
@@ -129,7 +142,7 @@ def test_missing_or_garbled_input_raises():
     assert raises(measure.mean_step, offsets, np.full(offsets.shape, 12))
     assert raises(measure.mean_step, offsets, np.where(np.arange(offsets.size) == 3, np.nan, codes))
     assert raises(measure.step_from_thresholds, {2: 1e-11})
-    assert raises(measure.mean_power, [0, 1e-9], [1e-3], 1.2)
+    assert raises(bench.mean_power, [0, 1e-9], [1e-3], 1.2)
 
 
 if __name__ == "__main__":

@@ -27,9 +27,10 @@ Every figure below is from the schematic netlists of the blocks with the kit's c
 here is from an extracted layout or from the behavioural model yet. The DCO figures come from
 `signoff sim signoff/txclk.toml dco --samples 0` at commit 4e8d380, one run a corner, and the
 mismatch figures from `--samples 2` at tt (the CI run takes 16 fixed-seed samples). The TDC figures
-come from the CI run on a clean clone at commit e0984a2 (`.ci/run`, SIGNOFF OPEN), whose TDC netlist
-is unchanged since. The loop figures come from `signoff sim signoff/txclk.toml loop` at commit 4906eab
-at tt and ss_hot, with txclk_ctrl in the loop; at ff_cold it stops before its first deck.
+come from `signoff sim signoff/txclk.toml tdc --samples 0` on the tree of the commit that adds the
+hand-written arbiters, hold and dither, one run a corner. The loop figures come from `signoff sim
+signoff/txclk.toml loop --samples 0` on the same tree, one run a corner, with txclk_ctrl in the loop and
+its restart, hold and dither wired to the blocks.
 
 | figure | tt | ss_hot | ff_cold | limit |
 |---|---|---|---|---|
@@ -49,16 +50,21 @@ at tt and ss_hot, with txclk_ctrl in the loop; at ff_cold it stops before its fi
 | largest gate-to-channel voltage of the pair and of a varactor, highest bit line (V) | 1.08, 1.09, 1.25 | 1.06, 1.04, 1.18 | 1.06, 1.13, 1.31 | (1.2 V devices: at most vdd + 0.2) |
 | fixed tank capacitance (fF, share) | 417, 37 % | 405, 36 % | 431, 38 % | (plan: at most 40 %) |
 | varactor instances | 636 | 636 | 636 | |
-| TDC step (ps) | 10.93 | 14.65 | 8.07 | at most 20 (plan: 9 to 11, at most 16, at least 7) |
+| TDC step (ps) | 11.08 | 15.53 | 8.13 | at most 20 (plan: 9 to 11, at most 16, at least 7) |
 | reversals of the signed code over ±12.8 ns of div64 offset | 0 | 0 | 0 | (review: none) |
 | clk_ref2 with en low (MHz) | 78.125 | 78.125 | 78.125 | (review: 78.125) |
-| TDC word settled after clk_ref2 rises (ns) | 1.93 | 2.79 | 1.40 | (logic samples at 6.4) |
-| div32 periods counting 32 DCO cycles, both closed runs | 20 of 20 | 20 of 20 | no value | exactly 32 each |
-| correction over ten reference cycles (ps) | 8.56 | 8.29 | no value | at least 1 |
-| lock on transistors (count kept, TDC in range, right sign) | 1 | 1 | no value | 1 |
-| TDC zero at its pins (ps), step in the loop's own calibration (ps) | +125.9, 10.57 | +181.0, 13.43 | no value | |
-| preset code, frequency in the free runs (GHz) | 41/150, 5.00021 | 37/186, 5.00019 | no value | |
-| fine code in the run started high, one value an update | 150, 150, 150, 148, 148, 148 | 186, 186, 186, 183, 184, 183 | no value | |
+| TDC word settled after clk_ref2 rises (ns) | 1.44 | 1.99 | 1.01 | (logic samples at 6.4) |
+| narrowest and widest bin within 60 ps of the zero (ps) | 5.26, 12.39 | 9.06, 18.84 | 5.01, 9.82 | |
+| dither levels 1, 2, 3 (TDC steps) | 0.28, 0.47, 0.79 | 0.29, 0.49, 0.72 | 0.29, 0.53, 0.79 | (plan: 0.25, 0.5, 0.75) |
+| restart under hold: code change, PFD edges while held | 0, 0 | 0, 0 | 0, 0 | |
+| div32 periods counting 32 DCO cycles, both closed runs | 20 of 20 | 20 of 20 | 20 of 20 | exactly 32 each |
+| correction over ten reference cycles (ps) | 9.59 | 11.60 | 11.70 | at least 1 |
+| lock on transistors (count kept, TDC in range, right sign) | 1 | 1 | 1 | 1 |
+| common drift of the two closed runs (ppm) | 59.2 | 45.4 | 123.7 | at most 100 (project row) |
+| first TDC word of the runs started high and low | q 5, q 5 | q 5, q 4 | q 7, q 5 | (review: q 5) |
+| TDC zero at its pins (ps), step in the loop's own calibration (ps) | +168.6, 10.59 | +238.7, 14.48 | +125.1, 10.22 | |
+| preset code, frequency in the free runs (GHz) | 41/150, 4.99998 | 37/189, 4.99988 | 47/114, 4.99992 | |
+| fine code in the run started high, one value an update | 150, 150, 150, 147, 148, 147 | 189, 189, 189, 185, 186, 185 | 114, 114, 114, 111, 110, 111 | |
 
 At the two crossings of the specification's range, which CI does not run, the same DCO bench
 (`--corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.14`, commit 4e8d380)
@@ -79,9 +85,10 @@ of any 1 ns window from 8 ns after it against the run's settled reading. Counted
 the drift is 78, 139 and 154 ppm at tt, ss_hot and ff_cold, the ring of the common-mode loop after
 the build-up. The bench runs both ends of the bank at coil Q = 10 and Q = 12 and prints the worse.
 
-The row for lock on transistors at typical (lock_tran_tt) is met. The rows that hold the count, the
-sign and lock at every corner are met at tt and ss_hot but stay open, because at ff_cold the loop bench
-finds no operating point for its first deck and gives no value.
+The rows for lock on transistors (lock_count, lock_sign, lock_tran and lock_tran_tt) are met at the
+three corners. The project's drift row is met at tt and ss_hot and missed at ff_cold, where both
+closed runs already run 82 ppm slow at the preset code before the loop changes it and the first
+words read 7 and 5 rather than 5 and 5 (listed, note on the closed runs' drift).
 
 The DCO figures come from the dco bench (benches/dco.py), which fits code to frequency by per-bit
 superposition of each bit's large-signal capacitance from .ac across the measured swing, anchored by
@@ -89,17 +96,18 @@ transients at all bits 0, all bits 1 and at the critical coarse carry. The TDC f
 tdc bench (benches/tdc.py), which sweeps the div64 offset one point per clk_ref2 cycle. The loop
 figures come from the loop bench (benches/loop.py): the whole IP on transistors, with the logic of
 rtl/ running in Icarus through ngspice's d_cosim. A free-running pass of the same deck picks the
-preset code, then two closed runs of ten reference cycles start from one preset state with a phase
-error of +4 and −4 TDC steps. The correction is half the change of their difference, which cancels
+preset code, then two closed runs start from one preset state with a phase error of +4.5 and −4.5 TDC
+steps from the zero that a deck of the TDC alone fits at dither level 0. The aligned edge comes near
+20 ns, after a restart of the divider at 1.35 ns and once the tank has settled (the free runs drift by
+at most 19 ppm there), and each run lasts ten reference cycles from it with the dither on. The correction is half the change of their difference, which cancels
 the drift that both runs share.
 
 ![Lock transient on transistors at tt](doc/lock_transient.png)
 
 The plot shows the phase error of the two closed runs at tt and half their difference (schematic),
-from the loop bench's run at tt at commit 4906eab whose figures stand in the table above. The
-pipelined filter changes the code 2.5 updates after the first reading, so three of the five updates
-act inside the window and the correction is about half of what the first-cut logic gave (15.1 ps at
-tt at commit cafcbd5).
+from the loop bench's run at tt whose figures stand in the table above. The pipelined filter
+changes the code 2.5 updates after the first reading, so three of the five updates act inside the
+window.
 
 ![DCO tuning bands](doc/dco_tuning.png)
 
@@ -114,8 +122,8 @@ doc/dco_tuning.py outside CI.
 |---|---|---|
 | dco_core | spice/dco_core.spice | complementary cross-coupled pair with AC-coupled NMOS gates biased by a follower, NMOS tail of 28.25 units of ib, common-mode limit (PMOS header and error amplifier), 6 b coarse and 8 b fine varactor banks (636 unit instances), bit-line inverters |
 | coil | spice/coil.spice | floating differential pi model, L = 0.9 nH, Q = 10 or 12 at 5 GHz, substrate branches through the oxide to a vss pin (not a drawn block) |
-| divider | spice/divider.spice | CML ÷2, CML-to-CMOS, five TSPC ÷2 stages, div32 and div64 |
-| tdc | spice/tdc.spice | always-on reference buffer and ÷2, tri-state PFD of kit flip-flops, 12-stage vernier with an arbiter per stage |
+| divider | spice/divider.spice | CML ÷2 with a symmetric master latch, CML-to-CMOS, five TSPC ÷2 stages, div32 and div64, restart one-shot that clears the TSPC stages and releases them a fixed count of CML cycles later |
+| tdc | spice/tdc.spice | always-on reference buffer and ÷2, tri-state PFD of kit flip-flops held cleared by `hold` until the clk_ref2 fall, dither stage of two switched MOS capacitors on div64's path, 12-stage vernier read by eleven precharged NAND arbiters and a sign cell (473 transistors) |
 | bias | spice/bias.spice | beta multiplier and threshold reference, each with its start-up branch; ib_dco takes from both and stays within 101 to 113 µA over the five corners |
 | outbuf | spice/outbuf.spice | two CML stages with tails set by a replica of the first, AC-coupled self-biased inverters with duty loops, drivers for 50 fF + 20 fF per output |
 | txclk_ctrl | rtl/*.sv | sequencer, counting band search, pipelined PI filter with a first-order sigma-delta on the fine code, dither sequence, trim, lock detection, register block, monitor (below) |
@@ -331,21 +339,23 @@ specification that is not built yet.
 
 ## CI time
 
-`.ci/run` took 43 minutes of wall time on a clean clone with 8 cores at commit dc2fd2b (its own
-wall line says 41), against an aim of 30. The sign-off runs every bench at every corner at once,
-8 jobs at a time, so the loop bench sets the length. Wall minutes are from that run's files, CPU
-minutes from each bench's own log, against the architecture's CI budget a corner:
+`.ci/run` took 43 minutes of wall time on a clean clone with 8 cores at commit dc2fd2b, before the
+TDC, divider and loop bench of this revision, against an aim of 30. The sign-off runs every bench at
+every corner at once, 8 jobs at a time, so the loop bench sets the length. The figures below are from
+the `signoff sim` runs of each bench, one corner at a time beside other work, with CPU minutes from
+each bench's own log, against the architecture's CI budget a corner:
 
-| bench | runs | wall minutes a run (CI run at dc2fd2b) | CPU minutes a run | budget (CPU) |
+| bench | runs | wall minutes a run | CPU minutes a run | budget (CPU) |
 |---|---|---|---|---|
-| logic | one, no corner | 1.2 | not logged | 3 |
-| dco | 3 corners, 16 samples at tt | 3.6 to 4.1 a corner, 0.9 to 1.2 a sample | 5.3 to 5.7 a corner, 0.72 to 0.86 a sample | 8, 2 a sample |
-| tdc | 3 corners | 10.8 to 12.1 | not logged (two ngspice at once) | 5 |
-| loop | 3 corners | 37.2 at tt, 35.0 at ss_hot (0.5 at ff_cold, where it stops) | 67.4 and 63.1 in ngspice | 95 |
+| logic | one, no corner | 1.2 (CI run at dc2fd2b) | not logged | 3 |
+| dco | 3 corners, 16 samples at tt | 3.6 to 4.1 a corner, 0.9 to 1.2 a sample (CI run at dc2fd2b) | 5.3 to 5.7 a corner, 0.72 to 0.86 a sample | 8, 2 a sample |
+| tdc | 3 corners, 16 samples at tt | 5.1 to 7.0 a corner | 9.0 to 12.4 a corner, 0.4 a sample | 5 |
+| loop | 3 corners | 20.7 at tt, 22.7 at ss_hot, 21.3 at ff_cold | 37.2, 42.4 and 38.6 in ngspice | 95 |
 
-The tdc bench prints no CPU figure. Its 11 to 12 wall minutes with two ngspice at once, on a
-loaded machine, put it probably over its budget of 5, as the architecture's first-cut figure (8 to
-9) did. The DCO bench at commit 4e8d380 reads each transient over 13 to 16 ns, 2 ns later than at
-e0984a2, so that the drift 8 ns after start-up ends before the reading begins. The loop bench's two
-closed runs of the whole IP cost about 27 s of CPU per simulated ns at a 4 ps step, four times the
-plan's figure, because the TDC's 888 transistors double the cost of the tank and its loads. Its entry allows 100 minutes.
+The tdc bench is over its budget: its fine sweep at a fifth of a step within 60 ps of the zero is 39
+to 69 cycles of about 7 CPU seconds, and most of a cycle's steps go to the parts that switch every
+cycle (listed as tdc-bench-cost). The loop bench builds its decks on a netlist with dco_core's parallel
+identical transistors merged, as the DCO bench does, which with the new TDC makes its deck 0.53 of the
+first cut's cost a simulated ns; like for like the new TDC and divider bring the deck to 0.82 of the
+first cut's, over the 0.7 aim (listed as loop-deck-cost). The closed runs now last about 88 ns each,
+20 ns of it for the tank to settle before the aligned edge.

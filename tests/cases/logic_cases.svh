@@ -22,6 +22,13 @@ task automatic run_cases();
     case_trim("s4_residue_1lsb", 206, 0.26, 1.0, 2.0, 1'b0);
     case_trim("s4_residue_1lsb_g013", 207, 0.13, -1.0, -2.0, 1'b0);
 
+    // TRIM with the held code's residue near the entry's bound, at the tt (G = 0.14) and ff_cold (G = 0.21) loop gains
+    case_trim("trim_g014_residue_minus1p2", 224, 0.14, -1.2, 2.0, 1'b0);
+    case_trim("trim_g014_residue_minus1p4", 226, 0.14, -1.4, -2.0, 1'b0);
+    case_trim("trim_g014_residue_plus1p4", 227, 0.14, 1.4, 2.0, 1'b0);
+    case_trim("trim_g021_residue_plus1p5", 222, 0.21, 1.5, 2.0, 1'b0);
+    case_trim("trim_g021_residue_minus1p5", 228, 0.21, -1.5, -2.0, 1'b0);
+
     // R3: start phase x start error x G
     errors = '{10.0e6, -10.0e6, 25.0e6, -25.0e6, 40.0e6, -40.0e6};
     gains  = '{0.05, 0.26};

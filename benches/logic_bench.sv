@@ -589,19 +589,39 @@ module logic_bench;
                            microseconds(state_time[ACQUIRE]), microseconds(state_time[TRIM]), gain_true, measured_gain()));
     endtask
 
-    // trim entered with a code residue and a phase error, G set by the TDC step
+    // held code less the lock code, in LSB
+    function automatic real held_residue();
+        return (model.code_frequency(coarse, 8'(dut.filter.integral >>> 19)) - F_OUT * (1.0 + model.ref_ppm * 1.0e-6)) /
+               model.fine_lsb;
+    endfunction
+
+    // trim entered with a code residue added to the held code's own and a phase error, G set by the TDC step
     task automatic case_trim(input string name, input int seed, input real gain, input real residue_lsb,
                              input real entry_steps, input bit expect_fail);
+        run_trim(name, seed, gain, residue_lsb, 1'b0, entry_steps, expect_fail);
+    endtask
+
+    // trim entered with the held code exactly this residue from the lock code
+    task automatic case_trim_held(input string name, input int seed, input real gain, input real residue_lsb,
+                                  input real entry_steps);
+        run_trim(name, seed, gain, residue_lsb, 1'b1, entry_steps, 1'b0);
+    endtask
+
+    task automatic run_trim(input string name, input int seed, input real gain, input real residue_lsb,
+                            input bit whole, input real entry_steps, input bit expect_fail);
         bit          reached;
         bit          locked;
+        real         entry_residue;
         logic [15:0] kp_in_use;
         logic [15:0] ki_in_use;
         logic [15:0] status;
+        entry_residue = 0.0;
         start_at_gain(name, seed, gain, 0.0, TRIM, 2000, "trim never entered", reached);
         if (reached) begin
-            model.frequency_shift += residue_lsb * model.fine_lsb;
+            model.frequency_shift += (residue_lsb - (whole ? held_residue() : 0.0)) * model.fine_lsb;
             model.retune();
             model.kick(entry_steps * model.tdc_step);
+            entry_residue = held_residue();
         end
         wait_lock(20.0, locked);
         read_register(KP_IN_USE, kp_in_use);
@@ -623,8 +643,8 @@ module logic_bench;
                 hold_lock(64);
         end
         check(false_locks == 0, "lock high with the phase 4 steps or more away");
-        end_case($sformatf("G %.3f measured %.4f, step %0d, trim %.2f us, Kp %0d Ki %0d, trim_fail %0b",
-                           gain, measured_gain(), dut.trim_step, microseconds(state_time[TRIM]),
+        end_case($sformatf("G %.3f measured %.4f, held residue %.2f LSB, step %0d, trim %.2f us, Kp %0d Ki %0d, trim_fail %0b",
+                           gain, measured_gain(), entry_residue, dut.trim_step, microseconds(state_time[TRIM]),
                            kp_in_use, ki_in_use, status[6]));
     endtask
 

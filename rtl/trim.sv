@@ -27,7 +27,8 @@ module trim (
     localparam int          IGNORED      = 3;          // readings still inside the turn after a step
     localparam int          TIMEOUT      = 64;         // a ramp's count N, so G down to 1/64 is measured
     localparam int          START_LIMIT  = 32;         // updates from a step to the first crossing
-    localparam int          SHORTEST     = 12;
+    localparam int          SHORTEST     = 12;         // mean N of a pair below which the step halves
+    localparam int          CORRECTION   = 7;          // largest residue taken out, so that s + 7 fits the offset
 
     typedef enum logic [2:0] {IDLE, POSITION, RAMP, RECENTRE, DIVIDE} phase_t;
 
@@ -53,8 +54,23 @@ module trim (
     logic              crossed_start;
     logic              crossed_end;
     logic              past_turn;
+    logic              residue_taken, residue_taken_next;    // at this step
+    logic signed [4:0] correction, correction_next;          // LSB taken out of the held code
+    logic              correcting, correcting_next;          // the update after a step: take the residue out
+    logic [16:0]       pair_sum;
+    logic [15:0]       pair_difference;
+    logic              residue_positive;
+    logic [16:0]       held_sum;                             // the pair that measured the residue
+    logic [15:0]       held_difference;
+    logic              held_positive;
+    logic [3:0]        held_step;
+    logic [20:0]       difference_scaled;
+    logic [3:0]        residue_size;
+    logic signed [5:0] correction_sum;
+    logic signed [4:0] correction_new;
+    logic              pair;
     logic              pair_short;
-    logic              ramp_short;
+    logic              halve;
     logic [3:0]        step_kept;
     logic [17:0]       scaled;
     logic [17:0]       measured;
@@ -79,11 +95,35 @@ module trim (
     assign crossed_start = rising ? (error_x8 > -8'sd32) : (error_x8 < 8'sd32);
     assign crossed_end   = rising ? (error_x8 >= 8'sd32) : (error_x8 <= -8'sd32);
 
-    // a residue splits N into a short and a long ramp, so after the first ramp at a step each ramp is
-    // judged together with the one before it: the step halves when their mean of 1/N reads N below 12
-    assign pair_short    = (17'(previous) + 17'(reciprocal)) > 17'(2 * reciprocals[SHORTEST]);
-    assign ramp_short    = (step > 4'd2) && (ramps != 3'd0 ? pair_short : updates_final < 7'(SHORTEST));
-    assign step_kept     = ramp_short ? step >> 1 : step;
+    // A held-code residue r makes N 8/(G(s+r)) up and 8/(G(s-r)) down, so a ramp is judged only with the
+    // one before it. The first pair at a step takes r = s(1/Nup - 1/Ndown)/(1/Nup + 1/Ndown) out of the
+    // held code and the count starts again, so the counted ramps run at equal speeds. The correction lands
+    // one update after the step, inside the ignored readings, to keep the table off its timing path.
+    assign pair             = (ramps != 3'd0);
+    assign pair_sum         = 17'(previous) + 17'(reciprocal);
+    assign pair_difference  = (previous > reciprocal) ? previous - reciprocal : reciprocal - previous;
+    assign residue_positive = rising ? (reciprocal > previous) : (previous > reciprocal);
+    assign pair_short       = pair_sum > 17'(2 * reciprocals[SHORTEST]);
+    assign halve            = pair && pair_short && (step > 4'd2);
+    assign step_kept        = halve ? step >> 1 : step;
+
+    // RESIDUE, ROUNDED
+    always_comb begin
+        case (held_step)
+            4'd2:    difference_scaled = 21'(held_difference) << 2;
+            4'd4:    difference_scaled = 21'(held_difference) << 3;
+            default: difference_scaled = 21'(held_difference) << 4;
+        endcase
+        residue_size = '0;
+        for (int j = 1; j <= 8; j++)
+            if (j <= int'(held_step) && 21'(2 * j - 1) * 21'(held_sum) < difference_scaled)
+                residue_size = residue_size + 1'b1;
+    end
+
+    assign correction_sum = $signed({correction[4], correction}) +
+                            (held_positive ? $signed({2'b00, residue_size}) : -$signed({2'b00, residue_size}));
+    assign correction_new = (correction_sum > $signed(6'(CORRECTION)))  ? 5'(CORRECTION) :
+                            (correction_sum < -$signed(6'(CORRECTION))) ? -5'(CORRECTION) : correction_sum[4:0];
 
     // G = travel mean(1/N) / s; the travel is 8 steps, 7.75 with the dither's threshold offsets
     always_comb begin
@@ -133,6 +173,9 @@ module trim (
         reciprocal_sum_next = reciprocal_sum;
         step_next           = step;
         previous_next       = previous;
+        residue_taken_next  = residue_taken;
+        correction_next     = correction;
+        correcting_next     = 1'b0;
         offset              = offset_held;
         timed_out_next      = 1'b0;
         measure_next        = 1'b0;
@@ -150,6 +193,8 @@ module trim (
                     counting_next       = 1'b0;
                     ramps_next          = '0;
                     reciprocal_sum_next = '0;
+                    residue_taken_next  = 1'b0;
+                    correction_next     = '0;
                     phase_next          = POSITION;
                 end
 
@@ -170,36 +215,52 @@ module trim (
                 end
 
                 // N counts the updates between the crossings of -4 and +4 (or +4 and -4)
-                RAMP: if (valid) begin
-                    since_step_next = since_step + 1'b1;
-                    if (counting)
-                        updates_next = updates + 1'b1;
-                    if (!counting && past_turn && crossed_start) begin
-                        counting_next = 1'b1;
-                        updates_next  = '0;
-                    end
-                    if (counting && crossed_end) begin
-                        counting_next   = 1'b0;
-                        rising_next     = !rising;
-                        since_step_next = '0;
-                        step_next       = step_kept;
-                        offset          = rising ? -$signed({1'b0, step_kept}) : $signed({1'b0, step_kept});
-                        if (ramp_short) begin
+                RAMP: begin
+                    if (correcting) begin
+                        correction_next = correction_new;
+                        offset          = (rising ? $signed({1'b0, step}) : -$signed({1'b0, step})) - correction_new;
+                        if (residue_size != 4'd0) begin
                             ramps_next          = '0;
                             reciprocal_sum_next = '0;
-                        end else begin
-                            previous_next       = reciprocal;
-                            reciprocal_sum_next = reciprocal_sum + 18'(reciprocal);
-                            ramps_next          = ramps + 1'b1;
-                            if (ramps == 3'd3) begin
-                                measure_next      = 1'b1;
-                                phase_next        = RECENTRE;
-                            end
                         end
-                    end else if (counting ? updates == 7'(TIMEOUT - 1) : since_step == 7'(START_LIMIT - 1)) begin
-                        timed_out_next = 1'b1;
-                        offset         = '0;
-                        phase_next     = IDLE;
+                    end
+
+                    if (valid) begin
+                        since_step_next = since_step + 1'b1;
+                        if (counting)
+                            updates_next = updates + 1'b1;
+                        if (!counting && past_turn && crossed_start) begin
+                            counting_next = 1'b1;
+                            updates_next  = '0;
+                        end
+                        if (counting && crossed_end) begin
+                            counting_next   = 1'b0;
+                            rising_next     = !rising;
+                            since_step_next = '0;
+                            step_next       = step_kept;
+                            offset          = (rising ? -$signed({1'b0, step_kept}) : $signed({1'b0, step_kept})) - correction;
+                            if (pair && !residue_taken) begin
+                                residue_taken_next = 1'b1;
+                                correcting_next    = 1'b1;
+                            end
+                            if (halve) begin
+                                residue_taken_next  = 1'b0;
+                                ramps_next          = '0;
+                                reciprocal_sum_next = '0;
+                            end else begin
+                                previous_next       = reciprocal;
+                                reciprocal_sum_next = reciprocal_sum + 18'(reciprocal);
+                                ramps_next          = ramps + 1'b1;
+                                if (ramps == 3'd3) begin
+                                    measure_next      = 1'b1;
+                                    phase_next        = RECENTRE;
+                                end
+                            end
+                        end else if (counting ? updates == 7'(TIMEOUT - 1) : since_step == 7'(START_LIMIT - 1)) begin
+                            timed_out_next = 1'b1;
+                            offset         = '0;
+                            phase_next     = IDLE;
+                        end
                     end
                 end
 
@@ -231,6 +292,13 @@ module trim (
             reciprocal_sum <= '0;
             step           <= 4'd8;
             previous       <= '0;
+            residue_taken  <= 1'b0;
+            correction     <= '0;
+            correcting     <= 1'b0;
+            held_sum       <= '0;
+            held_difference <= '0;
+            held_positive  <= 1'b0;
+            held_step      <= 4'd8;
             offset_held    <= '0;
             timed_out      <= 1'b0;
             measure        <= 1'b0;
@@ -252,6 +320,15 @@ module trim (
             reciprocal_sum <= reciprocal_sum_next;
             step           <= step_next;
             previous       <= previous_next;
+            residue_taken  <= residue_taken_next;
+            correction     <= correction_next;
+            correcting     <= correcting_next;
+            if (correcting_next) begin
+                held_sum        <= pair_sum;
+                held_difference <= pair_difference;
+                held_positive   <= residue_positive;
+                held_step       <= step;
+            end
             offset_held    <= offset;
             timed_out      <= timed_out_next;
             measure        <= measure_next;

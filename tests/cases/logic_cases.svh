@@ -1,6 +1,7 @@
 task automatic run_cases();
     real errors [0:5];
     real gains [0:1];
+    real gains_bound [0:4];
     int  seed;
 
     // COLD START, one parameter set a corner. The divider has no restart input yet, so the first div64
@@ -28,6 +29,16 @@ task automatic run_cases();
     case_trim("trim_g014_residue_plus1p4", 227, 0.14, 1.4, 2.0, 1'b0);
     case_trim("trim_g021_residue_plus1p5", 222, 0.21, 1.5, 2.0, 1'b0);
     case_trim("trim_g021_residue_minus1p5", 228, 0.21, -1.5, -2.0, 1'b0);
+
+    // TRIM with the held code at the entry's bound, 0.25/G LSB from the lock code either side
+    gains_bound = '{0.05, 0.09, 0.14, 0.21, 0.26};
+    seed        = 230;
+    for (int g = 0; g < 5; g++)
+        for (int side = 0; side < 2; side++) begin
+            seed++;
+            case_trim_held($sformatf("trim_bound_g%02d_%s", $rtoi(gains_bound[g] * 100.0 + 0.5), side ? "below" : "above"),
+                           seed, gains_bound[g], (side ? -0.25 : 0.25) / gains_bound[g], side ? -2.0 : 2.0);
+        end
 
     // R3: start phase x start error x G
     errors = '{10.0e6, -10.0e6, 25.0e6, -25.0e6, 40.0e6, -40.0e6};

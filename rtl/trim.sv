@@ -60,11 +60,10 @@ module trim (
     logic [16:0]       pair_sum;
     logic [15:0]       pair_difference;
     logic              residue_positive;
+    logic [20:0]       difference_scaled;                    // 2s |1/Nup - 1/Ndown|
     logic [16:0]       held_sum;                             // the pair that measured the residue
-    logic [15:0]       held_difference;
+    logic [20:0]       held_difference;
     logic              held_positive;
-    logic [3:0]        held_step;
-    logic [20:0]       difference_scaled;
     logic [3:0]        residue_size;
     logic signed [5:0] correction_sum;
     logic signed [4:0] correction_new;
@@ -107,16 +106,19 @@ module trim (
     assign halve            = pair && pair_short && (step > 4'd2);
     assign step_kept        = halve ? step >> 1 : step;
 
+    always_comb begin
+        case (step)
+            4'd2:    difference_scaled = 21'(pair_difference) << 2;
+            4'd4:    difference_scaled = 21'(pair_difference) << 3;
+            default: difference_scaled = 21'(pair_difference) << 4;
+        endcase
+    end
+
     // RESIDUE, ROUNDED
     always_comb begin
-        case (held_step)
-            4'd2:    difference_scaled = 21'(held_difference) << 2;
-            4'd4:    difference_scaled = 21'(held_difference) << 3;
-            default: difference_scaled = 21'(held_difference) << 4;
-        endcase
         residue_size = '0;
         for (int j = 1; j <= 8; j++)
-            if (j <= int'(held_step) && 21'(2 * j - 1) * 21'(held_sum) < difference_scaled)
+            if (21'(2 * j - 1) * 21'(held_sum) < held_difference)
                 residue_size = residue_size + 1'b1;
     end
 
@@ -219,7 +221,7 @@ module trim (
                     if (correcting) begin
                         correction_next = correction_new;
                         offset          = (rising ? $signed({1'b0, step}) : -$signed({1'b0, step})) - correction_new;
-                        if (residue_size != 4'd0) begin
+                        if (correction_new != correction) begin
                             ramps_next          = '0;
                             reciprocal_sum_next = '0;
                         end
@@ -298,7 +300,6 @@ module trim (
             held_sum       <= '0;
             held_difference <= '0;
             held_positive  <= 1'b0;
-            held_step      <= 4'd8;
             offset_held    <= '0;
             timed_out      <= 1'b0;
             measure        <= 1'b0;
@@ -325,9 +326,8 @@ module trim (
             correcting     <= correcting_next;
             if (correcting_next) begin
                 held_sum        <= pair_sum;
-                held_difference <= pair_difference;
+                held_difference <= difference_scaled;
                 held_positive   <= residue_positive;
-                held_step       <= step;
             end
             offset_held    <= offset;
             timed_out      <= timed_out_next;

@@ -39,8 +39,8 @@ First round
        fewer than 12 updates are needed; entry after 8 updates at \|e\| <= 1; loss detection masked.
      - logic bench cases at G = 0.05, 0.13, 0.26, 0.02, 0.5; model bandwidth and peaking at the
        extremes
-     - Met in the logic bench (RTL on the event model, commit ecfd840): trimmed G reads 0.0526,
-       0.1304 and 0.2762 for 0.05, 0.13 and 0.26 with no full-scale reading and no loss event during
+     - Met in the logic bench (RTL on the event model, commit 2712f70): trimmed G reads 0.0532,
+       0.1330 and 0.2736 for 0.05, 0.13 and 0.26 with no full-scale reading and no loss event during
        trim, and trim_fail is raised at 0.02 and 0.5. The model's bandwidth and peaking are not
        built yet (listed).
    * - R2
@@ -200,9 +200,10 @@ Second round
      - serious
      - Keep s at 2 or more, take G from the mean of 1/N over up and down ramps, and give each ramp
        a time-out that returns to acquisition.
-     - logic bench trim cases with a residue of one LSB
-     - Met in the logic bench (RTL on the event model, commit ecfd840): with a one-LSB code residue
-       the trim ends and reads G = 0.2833 for 0.26 (at s = 2) and 0.1341 for 0.13 (at s = 4).
+     - logic bench trim cases with a residue of one LSB and at ±0.25/G LSB
+     - Met in the logic bench (RTL, commit 2712f70): the first pair at each step takes the residue
+       out of the held code, so at ±0.25/G LSB over G = 0.05 to 0.26 no ramp times out and G reads
+       within −2.2 to +5.1 %.
    * - S5
      - A reference lost during band search keeps a half-searched band, so fine reaches its rail
        twice and cal_fail is raised with a good reference.

@@ -138,9 +138,14 @@ bits 2 to 0. A short window that reads exactly 64 is repeated with 128 T_s befor
 decided. The divider is restarted again, and the PI filter acquires with Kp ×2 and Ki ×4 on
 full-scale readings. After 16 consecutive full-scale readings the divider is realigned. Once the
 error has stayed within one TDC step for 8 updates the filter is held and trim steps the fine code
-by ±s LSB, counting the updates for the error to travel from −4 to +4 steps. The loop gain G is
-taken from the mean of 1/N over two up and two down ramps, and the tracking gains are scaled by
-G0/G. Lock is flagged after 64 updates within two steps.
+by ±s LSB, counting the updates N for the error to travel from −4 to +4 steps and back. Each ramp is
+judged together with the one before it, never alone. The first pair at a step measures the held
+code's residue r from its two counts, r = s(1/N_up − 1/N_down)/(1/N_up + 1/N_down), takes it out of
+the held code (up to 7 LSB) and starts the count again, so the ramps that are counted run at equal
+speeds. s starts at 8 and halves while a pair reads a mean N below 12, never below 2. The loop gain G
+is taken from the mean of 1/N over two up and two down ramps at the last step, and the tracking gains
+are scaled by G0/G. A ramp that takes 64 updates ends the trim and returns to acquisition, and a
+second time-out keeps the default gains. Lock is flagged after 64 updates within two steps.
 
 The decode registers the TDC word on the clk_ref2 fall and takes the bin midpoint, e = ±(q − ½),
 less the known dither level. The filter is pipelined in two stages on the falling edge, and the
@@ -244,23 +249,25 @@ from 40 MHz takes longer than the cold-start budget allows.
 
 ### Logic bench
 
-The logic figures come from the logic bench (benches/logic.sh) at commit ecfd840. It runs the
-self-checking Icarus bench (benches/logic_bench.sv), which closes the loops around an event model of
+The logic figures come from the logic bench (benches/logic.sh) in the clean-clone CI run at commit
+2712f70. It runs the self-checking Icarus bench (benches/logic_bench.sv), which closes the loops around an event model of
 the DCO, divider and TDC written with the loop's equations (benches/logic_model.sv), the reset test
 (benches/logic_reset.sv), and a Yosys synthesis of txclk_ctrl timed by OpenSTA. The model takes one
-parameter set a corner (tests/cases/logic_tt.svh and the others), typed in from the dco and tdc
-benches of the CI run at b68c3fc. Every case has its own fixed seed. These are RTL figures on the
-event model, not the behavioural ngspice model and not a routed netlist.
+parameter set a corner (tests/cases/logic_tt.svh and the others). The tt set is typed in from the
+schematic figures in the results table above (fine LSB 0.614 MHz, TDC step 11.08 ps, G = 0.142), and
+the ss_hot and ff_cold sets from the dco and tdc benches of the CI run at b68c3fc. Every case has its
+own fixed seed. These are RTL figures on the event model, not the behavioural ngspice model and not a
+routed netlist.
 
 | row | figure | value | limit |
 |---|---|---|---|
 | logic_bench | logic.failures | 0 | at most 0 |
-| logic_cases | logic.cases | 240 | at least 6 |
+| logic_cases | logic.cases | 255 | at least 6 |
 | logic_calfail | logic.calfail_flagged | 1 | at least 1 |
 | logic_reset | logic.reset_unknowns | 0 | at most 0 |
 | monitor_accuracy | logic.monitor_error_pct | 0.0079 % | at most 0.1 % |
 | monitor_ref_loss | logic.ref_loss_cycles | 10 div64 cycles | at most 16 |
-| logic_setup (project row) | logic.setup_slack_ns | +1.636 ns | at least 0 |
+| logic_setup (project row) | logic.setup_slack_ns | +1.648 ns | at least 0 |
 
 The setup slack is that of the synthesised netlist on the kit's slow Liberty (1.08 V, 125 °C) with a
 5 % late derate and ideal clocks, clk_ref2 at 12.8 ns, div32 at 5.5 ns and div64 at 11 ns (the
@@ -269,8 +276,9 @@ register bus on each side. The routed figure at the slow and fast corners comes 
 
 | cases | what they check |
 |---|---|
-| cold_* (6) | cold start from reset at the tt, ss_hot and ff_cold parameter sets (lock at 13.92, 15.33 and 14.69 µs) and with the divider's restart latency from 0 to 1.4 ns |
-| trim_* (5), s4_* (2) | trimmed G within 15 % at G = 0.05, 0.13 and 0.26 with half an LSB of code residue, trim_fail at 0.02 and 0.5, a one-LSB residue at G = 0.26 and 0.13 |
+| cold_* (6) | cold start from reset at the tt, ss_hot and ff_cold parameter sets (lock at 12.37, 15.62 and 14.85 µs, trim 1.54, 2.19 and 2.27 µs) and with the divider's restart latency from 0 to 1.4 ns |
+| trim_g0* (8), s4_* (2), trim_fail_* (2) | trim with no ramp time-out, no full-scale reading and G within 15 %: half an LSB of residue added to the held code at G = 0.05, 0.13 and 0.26, one LSB at 0.26 and 0.13, 1.2 and 1.4 LSB at G = 0.14 and 1.5 LSB at G = 0.21; trim_fail and the default gains at G = 0.02 and 0.5. G reads within −0.4 to +8.8 % |
+| trim_bound_* (10) | the held code at +0.25/G and −0.25/G LSB from the lock code, the most that the trim's entry admits, at G = 0.05, 0.09, 0.14, 0.21 and 0.26: no time-out, G within −2.2 to +5.1 % |
 | r3_* (192) | 16 start phases × ±10, ±25 and ±40 MHz × G = 0.05 and 0.26: every case locks |
 | r4_* (5), dco_stop_in_lock | a carry with the target inside it, band-edge moves up and down, a second move and a dead DCO raising cal_fail, a DCO stopped in lock |
 | loss_step_* (2) | a ±20 MHz step in lock: lock drops, band and integrator kept, lock again |
@@ -287,18 +295,17 @@ dropped lock.
 
 The logic's planted fault (tests/faults/logic_dither_sign.patch) takes the dither level off the
 reading where the decode must add it back, since a level delays div64 and shortens a lead. signoff
-applies it to a copy and reruns the logic bench, which must then fail. A copy of commit ecfd840
-patched by hand failed 10 checks in 6 cases (t1_dither_plus, t1_dither_minus, t1_dither_near,
-s4_residue_1lsb_g013, r4_band_edge_move, cold_ss_hot_restart_late).
+applies it to a copy and reruns the logic bench, which must then fail. In the CI run at commit
+2712f70 the patched copy failed 9 checks in 6 cases (trim_g026, trim_g014_residue_minus1p2,
+trim_bound_g05_above, t1_dither_plus, t1_dither_minus, t1_dither_near).
 
 ## Open items
 
 The pending list holds every row of the specification that is not met and every part that is not built
 yet. In short, the behavioural model with its settling run, the noise budget, the flow, the drawn
-dco_core with its analog configuration, three of the four faults and the datasheet are still to
-come, and the loop bench runs txclk_ctrl without its divider restart, dither and enables wired to
-the transistor blocks, whose ports for them are not built yet (listed as loop-wiring). The loop bench finds no operating point at ff_cold, so the lock rows that
-hold at every corner are open there. The DCO meets its start-up gain, current and drift rows at the
+dco_core with its analog configuration, two of the four faults and the datasheet are still to come.
+The loop bench meets its lock rows at the three corners, and its drift row is missed at ff_cold
+(listed as loop_drift). The DCO meets its start-up gain, current and drift rows at the
 three corners and at both crossings, but its swing at the low end of the bank is under the plan's
 0.8 V, its common mode sits below the plan's 0.55 to 0.65 V except at ff_cold, and its supply
 pushing is above the plan's 20 MHz/V except at ff 125 °C (listed as dco-swing, dco-common-mode and
@@ -339,22 +346,23 @@ specification that is not built yet.
 
 ## CI time
 
-`.ci/run` took 43 minutes of wall time on a clean clone with 8 cores at commit dc2fd2b, before the
-TDC, divider and loop bench of this revision, against an aim of 30. The sign-off runs every bench at
-every corner at once, 8 jobs at a time, so the loop bench sets the length. The figures below are from
-the `signoff sim` runs of each bench, one corner at a time beside other work, with CPU minutes from
-each bench's own log, against the architecture's CI budget a corner:
+`.ci/run` took 15 minutes of wall time (17 with the clone) on a clean clone with 8 cores at commit
+2712f70, on a machine with nothing else running, against an aim of 30. CI's own count at the last
+landing (commit 92ed10e) was 34 minutes, so the aim stays listed until a landing's count meets it
+(ci-time). The sign-off runs every bench at every corner at once, 8 jobs at a time, so the loop bench
+sets the length. The figures below are from that run, wall minutes from each run's folder and CPU
+minutes from each bench's own log, against the architecture's CI budget a corner:
 
 | bench | runs | wall minutes a run | CPU minutes a run | budget (CPU) |
 |---|---|---|---|---|
-| logic | one, no corner | 1.2 (CI run at dc2fd2b) | not logged | 3 |
-| dco | 3 corners, 16 samples at tt | 3.6 to 4.1 a corner, 0.9 to 1.2 a sample (CI run at dc2fd2b) | 5.3 to 5.7 a corner, 0.72 to 0.86 a sample | 8, 2 a sample |
-| tdc | 3 corners, 16 samples at tt | 5.1 to 7.0 a corner | 9.0 to 12.4 a corner, 0.4 a sample | 5 |
-| loop | 3 corners | 20.7 at tt, 22.7 at ss_hot, 21.3 at ff_cold | 37.2, 42.4 and 38.6 in ngspice | 95 |
+| logic | one, no corner | 0.8 | not logged | 3 |
+| dco | 3 corners, 16 samples at tt | 2.7 to 3.2 a corner, 0.6 to 0.8 a sample | 3.7 to 4.1 a corner, 0.44 to 0.54 a sample | 8, 2 a sample |
+| tdc | 3 corners, 16 samples at tt | 3.4 to 4.2 a corner, 0.2 to 0.4 a sample | 4.7, 3.9 and 5.3 at tt, ss_hot and ff_cold, 0.14 to 0.20 a sample | 5 |
+| loop | 3 corners | 10.3 at tt, 9.5 at ss_hot, 10.5 at ff_cold | 17.1, 15.9 and 17.6 in ngspice | 95 |
 
-The tdc bench is over its budget: its fine sweep at a fifth of a step within 60 ps of the zero is 39
-to 69 cycles of about 7 CPU seconds, and most of a cycle's steps go to the parts that switch every
-cycle (listed as tdc-bench-cost). The loop bench builds its decks on a netlist with dco_core's parallel
+The tdc bench is over its budget at ff_cold: its fine sweep at a fifth of a step within 60 ps
+of the zero is 69 of its 103 cycles there, and most of a cycle's steps go to the parts that switch
+every cycle (listed as tdc-bench-cost). The loop bench builds its decks on a netlist with dco_core's parallel
 identical transistors merged, as the DCO bench does, which with the new TDC makes its deck 0.53 of the
 first cut's cost a simulated ns; like for like the new TDC and divider bring the deck to 0.82 of the
 first cut's, over the 0.7 aim (listed as loop-deck-cost). The closed runs now last about 88 ns each,

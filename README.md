@@ -346,23 +346,25 @@ specification that is not built yet.
 
 ## CI time
 
-`.ci/run` took 15 minutes of wall time (17 with the clone) on a clean clone with 8 cores at commit
-2712f70, on a machine with nothing else running, against an aim of 30. CI's own count at the last
-landing (commit 92ed10e) was 34 minutes, so the aim stays listed until a landing's count meets it
-(ci-time). The sign-off runs every bench at every corner at once, 8 jobs at a time, so the loop bench
-sets the length. The figures below are from that run, wall minutes from each run's folder and CPU
-minutes from each bench's own log, against the architecture's CI budget a corner:
+`.ci/run` took 16 minutes of wall time (17 with the clone) on a clean clone with 8 cores at commit
+d45ffb4, on a machine with nothing else running, against an aim of 30 (15 minutes at 2712f70). CI's
+own count at the last landing (commit 92ed10e) was 34 minutes, so the aim stays listed until a
+landing's count meets it (ci-time). The sign-off runs every bench at every corner at once, 8 jobs at a
+time, so the loop bench sets the length. The figures below are from the run at d45ffb4, wall minutes
+from each run's folder and CPU minutes from each bench's own log, against the architecture's CI budget
+a corner:
 
 | bench | runs | wall minutes a run | CPU minutes a run | budget (CPU) |
 |---|---|---|---|---|
-| logic | one, no corner | 0.8 | not logged | 3 |
-| dco | 3 corners, 16 samples at tt | 2.7 to 3.2 a corner, 0.6 to 0.8 a sample | 3.7 to 4.1 a corner, 0.44 to 0.54 a sample | 8, 2 a sample |
-| tdc | 3 corners, 16 samples at tt | 3.4 to 4.2 a corner, 0.2 to 0.4 a sample | 4.7, 3.9 and 5.3 at tt, ss_hot and ff_cold, 0.14 to 0.20 a sample | 5 |
-| loop | 3 corners | 10.3 at tt, 9.5 at ss_hot, 10.5 at ff_cold | 17.1, 15.9 and 17.6 in ngspice | 95 |
+| logic | one, no corner | 1.0 | not logged | 3 |
+| dco | 3 corners, 16 samples at tt | 2.8 to 3.2 a corner, 0.6 to 0.9 a sample | 3.8 to 4.2 a corner, 0.42 to 0.59 a sample | 8, 2 a sample |
+| tdc | 3 corners, 16 samples at tt | 3.5 to 4.7 a corner, 0.2 to 0.4 a sample | 5.2, 4.3 and 5.9 at tt, ss_hot and ff_cold, 0.16 to 0.22 a sample | 5 |
+| loop | 3 corners | 10.8 at tt, 10.4 at ss_hot, 11.3 at ff_cold | 18.1, 17.1 and 19.1 in ngspice | 95 |
 
-The tdc bench is over its budget at ff_cold: its fine sweep at a fifth of a step within 60 ps
-of the zero is 69 of its 103 cycles there, and most of a cycle's steps go to the parts that switch
-every cycle (listed as tdc-bench-cost). The loop bench builds its decks on a netlist with dco_core's parallel
+The tdc bench is over its budget at tt and ff_cold (4.7 and 5.3 CPU minutes at 2712f70, so the
+margin is within the spread between runs): its fine sweep at a fifth of a step within 60 ps of the
+zero is 52 and 69 of its 91 and 103 cycles there, and most of a cycle's steps go to the parts that
+switch every cycle (listed as tdc-bench-cost). The loop bench builds its decks on a netlist with dco_core's parallel
 identical transistors merged, as the DCO bench does, which with the new TDC makes its deck 0.53 of the
 first cut's cost a simulated ns; like for like the new TDC and divider bring the deck to 0.82 of the
 first cut's, over the 0.7 aim (listed as loop-deck-cost). The closed runs now last about 88 ns each,
